@@ -1,0 +1,64 @@
+duiker-beam burst bench
+
+* OPTIONS
+.options method=gear maxord=2
+
+* PARAMETERS
+.param tbit=5n tedge=200p tben=50n tburst=200n
+.param vcm=0.8 vswing=0.2
+
+* SUPPLIES
+vvdd VDD 0 {vdd}
+vvddio VDDIO 0 {vddio}
+vvld VLD 0 {vddio}
+vvref VREFSUP 0 {vdd}
+iiref VREFSUP IREF 10u
+
+* DATA, 100 MHz FROM 50 OHM
+vdp DPS 0 PULSE({vcm-vswing} {vcm+vswing} 0 {tedge} {tedge} {tbit-tedge} {2*tbit})
+vdn DNS 0 PULSE({vcm+vswing} {vcm-vswing} 0 {tedge} {tedge} {tbit-tedge} {2*tbit})
+rdp DPS DP 50
+rdn DNS DN 50
+
+* BURST ENABLE, RISING ON A DATA RISING EDGE
+vben BENS 0 PULSE(0 {vdd} {tben-tedge/2} {tedge} {tedge} {tburst} 1)
+rben BENS BEN 50
+
+* CALIBRATION INPUTS IDLE
+rclk CLK 0 50
+rtxcal TXCAL 0 1k
+rcalsel CALSEL 0 1k
+rermode ERMODE 0 1k
+rintrst INTRST 0 1k
+rhold HOLD 0 1k
+
+* CODES: 8.0 mA OF MODULATION, BIAS AT THE LOCK POINT
+.include benches/lock_codes.spice
+xcodes VDD 0 BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 lock_codes mod_fixed=40
+
+* DUT
+.include circuit/duiker_beam.spice
+xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP duiker_beam
+ccmp CMP 0 5f
+
+* LASER AND DUMP
+.include benches/vcsel.spice
+xlaser VLD OUT MON VDD 0 ILD PO vcsel
+xdump OUTB VLD dump
+
+.control
+set num_threads=1
+save v(ild) v(ben) v(dp) v(dn) i(vvdd) i(vvddio) v(xdut.vcasn) v(xdut.imod) v(xdut.xmod_stage.t)
+tran 0.2n 265n
+let ivdd = -i(vvdd)
+let ivddio = -i(vvddio)
+let vcasn = v(xdut.vcasn)
+let gate = v(xdut.imod)
+let tail = v(xdut.xmod_stage.t)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata burst.dat v(ild) v(ben) v(dp) v(dn) ivdd ivddio vcasn gate tail
+.endc
+.end

@@ -1,0 +1,77 @@
+# Figures of the burst bench from burst.dat in $SIGNOFF_DIR (or the folder given).
+
+source [file join [file dirname [info script]] lib measure.tcl]
+
+set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
+set data [waves::read [file join $folder burst.dat]]
+set t [waves::column $data time]
+set laser [waves::column $data v(ild)]
+set enable [waves::column $data v(ben)]
+set differential [lmap p [waves::column $data v(dp)] n [waves::column $data v(dn)] {expr {$p - $n}}]
+set supply [lmap a [waves::column $data ivdd] b [waves::column $data ivddio] {expr {$a + $b}}]
+
+# EDGES OF THE BURST
+set enable_mid [expr {0.5 * [waves::max_in $t $enable [lindex $t 0] [lindex $t end]]}]
+set enable_on [lindex [waves::crossings $t $enable $enable_mid rise] 0]
+set enable_off [lindex [waves::crossings $t $enable $enable_mid fall $enable_on] 0]
+if {$enable_on eq "" || $enable_off eq ""} {
+    error "burst: BEN does not rise and fall in the record"
+}
+set data_rises [waves::crossings $t $differential 0 rise $enable_on $enable_off]
+set data_falls [waves::crossings $t $differential 0 fall $enable_on $enable_off]
+
+# SETTLED CYCLES
+# The last ten whole data periods before BEN falls.
+if {[llength $data_rises] < 12} {
+    error "burst: fewer than twelve data periods in the burst"
+}
+set settled_end [lindex $data_rises end]
+set settled_start [lindex $data_rises end-10]
+set wave [measure::square $t $laser $settled_start $settled_end]
+set high [dict get $wave high]
+set low [dict get $wave low]
+
+# FIRST HIGH PHASE
+# The settled delay from a falling data edge to the laser leaving the 90% level sets the window.
+set delays {}
+foreach fall [lrange $data_falls end-9 end] {
+    set leave [measure::first_after [waves::crossings $t $laser [expr {0.9 * $high}] fall $fall] $fall]
+    if {$leave ne ""} {lappend delays [expr {$leave - $fall}]}
+}
+set window_end [expr {[lindex $data_falls 0] + [measure::average $delays] - 10e-12}]
+set on [measure::turn_on $t $laser $enable_on $window_end $high]
+if {$on eq ""} {
+    # Not settled in the first high phase: report the time to the first phase that settles.
+    foreach fall [lrange $data_falls 1 end] {
+        set on [measure::turn_on $t $laser $enable_on [expr {$fall + [measure::average $delays] - 10e-12}] $high]
+        if {$on ne ""} break
+    }
+    if {$on eq ""} {error "burst: the laser current never settles within 10%"}
+    puts "burst: the first high phase did not settle"
+}
+set off [measure::turn_off $t $laser $enable_off 0.020]
+
+# SUPPLY AND REVIEW FIGURES
+set supply_mean [waves::mean $t $supply $settled_start $settled_end]
+set vcasn [waves::column $data vcasn]
+set gate [waves::column $data gate]
+set tail [waves::column $data tail]
+set before [expr {$enable_on - 1e-9}]
+set burst_on_end [expr {$enable_on + 20e-9}]
+set gate_rest [waves::value_at $t $gate $before]
+set gate_kick [expr {max([waves::max_in $t $gate $enable_on $burst_on_end] - $gate_rest, \
+                         $gate_rest - [waves::min_in $t $gate $enable_on $burst_on_end])}]
+set vcasn_dip [expr {[waves::value_at $t $vcasn $before] - [waves::min_in $t $vcasn $enable_on $burst_on_end]}]
+
+puts [format "t_on_ns = %.4f" [expr {$on * 1e9}]]
+puts [format "t_off_ns = %.4f" [expr {$off * 1e9}]]
+puts [format "rise_ns = %.4f" [expr {[dict get $wave rise] * 1e9}]]
+puts [format "fall_ns = %.4f" [expr {[dict get $wave fall] * 1e9}]]
+puts [format "supply_ma = %.4f" [expr {$supply_mean * 1e3}]]
+puts [format "high_ma = %.4f" $high]
+puts [format "low_ma = %.4f" $low]
+puts [format "width_high_ns = %.4f" [expr {[dict get $wave high_width] * 1e9}]]
+puts [format "width_low_ns = %.4f" [expr {[dict get $wave low_width] * 1e9}]]
+puts [format "mirror_kick_mv = %.3f" [expr {$gate_kick * 1e3}]]
+puts [format "vcasn_dip_mv = %.3f" [expr {$vcasn_dip * 1e3}]]
+puts [format "tail_drain_min_v = %.4f" [waves::min_in $t $tail $settled_start $settled_end]]

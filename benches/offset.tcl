@@ -1,0 +1,62 @@
+# Static error of the locked mean monitor current for one mismatch sample: the decision flip
+# point of the detection chain in average-power mode, found by bisection, plus the bias code
+# quantization left by the nearer-code rule. Runs in $SIGNOFF_DIR with signoff's header and cells.
+
+source [file join [file dirname [info script]] lib offset.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set header [offset::read_file $env(SIGNOFF_HEADER)]
+set cells [offset::read_file $env(SIGNOFF_NETLIST)]
+set root [file normalize [file join [file dirname [info script]] ..]]
+set vcsel [offset::read_file [file join $root benches vcsel.spice]]
+set vdd $env(SIGNOFF_VDD)
+
+# DETECTION CHAIN FLIP POINT
+set chain [offset::read_file [file join $root benches offset_chain.spice]]
+proc decide {mean_ua} {
+    global folder header cells chain vdd
+    set deck [offset::compose "offset chain at $mean_ua uA" $header $cells \
+        [string map [list @MEAN@ [format %.6g [expr {$mean_ua * 1e-6}]]] $chain]]
+    return [offset::decision [offset::run_ngspice $folder chain $deck] $vdd]
+}
+set flip [offset::bisect decide 80.0 120.0 10]
+
+# BLOCK CONTRIBUTORS
+set dc [offset::run_ngspice $folder contributors [offset::compose "offset contributors" $header $cells \
+    [offset::read_file [file join $root benches offset_dc.spice]]]]
+set mon_ref_ua [expr {0.5 * ([offset::figure $dc sink_low_ua] + [offset::figure $dc sink_high_ua])}]
+
+# The TIA offset as the input current that would bring its output back to VCM.
+set tout_zero [offset::figure $dc tout_zero_v]
+set transresistance [expr {($tout_zero - [offset::figure $dc tout_input_v]) / 10e-6}]
+set tia_ua [expr {1e6 * $tout_zero / $transresistance}]
+
+# BIAS CODE QUANTIZATION
+set sweep {}
+for {set code 0} {$code < 64} {incr code} {
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append sweep "alter vb$bit dc=[expr {(($code >> $bit) & 1) * $vdd}]\n"
+    }
+    append sweep "op\nlet bias_ma_$code = -1e3*i(vout)\nprint bias_ma_$code\n"
+}
+set codes [offset::run_ngspice $folder codes [offset::compose "offset codes" $header $cells \
+    [string map [list @CODES@ $sweep] [offset::read_file [file join $root benches offset_codes.spice]]] $vcsel]]
+set currents {}
+for {set code 0} {$code < 64} {incr code} {
+    lappend currents [offset::figure $codes bias_ma_$code]
+}
+set temperature $env(SIGNOFF_TEMP)
+set target [offset::lock_bias_ma $temperature]
+set residual [offset::nearer_code_residual $currents $target]
+
+# Monitor current per mA of bias is 0.025 A/W times the slope, against 100 uA.
+set percent_per_ma [expr {100.0 * 0.025 * [offset::slope $temperature] * 1e-3 / 100e-6}]
+set quant_pct [expr {$residual * $percent_per_ma}]
+set flip_pct [expr {$flip - 100.0}]
+
+puts [format "flip_pct = %.4f" $flip_pct]
+puts [format "mon_ref_pct = %.4f" [expr {$mon_ref_ua - 100.0}]]
+puts [format "tia_pct = %.4f" $tia_ua]
+puts [format "rest_pct = %.4f" [expr {$flip_pct - ($mon_ref_ua - 100.0) - $tia_ua}]]
+puts [format "quant_pct = %.4f" $quant_pct]
+puts [format "static_error_pct = %.4f" [expr {$flip_pct + $quant_pct}]]

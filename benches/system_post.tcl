@@ -1,0 +1,75 @@
+# Figures of the system bench from system.dat in $SIGNOFF_DIR (or the folder given).
+
+source [file join [file dirname [info script]] lib measure.tcl]
+
+set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
+set data [waves::read [file join $folder system.dat]]
+set t [waves::column $data time]
+set light [waves::column $data v(po)]
+set clock [waves::column $data v(clk)]
+set calibrate [waves::column $data v(cal)]
+set enable [waves::column $data v(ben)]
+set differential [lmap p [waves::column $data v(dp)] n [waves::column $data v(dn)] {expr {$p - $n}}]
+set threshold [expr {0.5 * [waves::max_in $t $clock [lindex $t 0] [lindex $t end]]}]
+
+# MONITOR TARGET
+# 100 uA of mean monitor current is 4 mW of mean light at 0.025 A/W.
+set target_mw 4.0
+
+# CALIBRATION WINDOW
+set cal_on [lindex [waves::crossings $t $calibrate $threshold rise] 0]
+set cal_off [lindex [waves::crossings $t $calibrate $threshold fall $cal_on] 0]
+if {$cal_on eq "" || $cal_off eq ""} {
+    error "system: CAL does not rise and fall in the record"
+}
+set clock_rises [waves::crossings $t $clock $threshold rise $cal_on]
+set clock_falls [waves::crossings $t $clock $threshold fall $cal_on]
+if {[llength $clock_rises] < 64} {
+    error "system: only [llength $clock_rises] comparator periods after CAL rose"
+}
+set period_64 [lindex $clock_rises 63]
+
+# LOCK FIGURES
+# The last whole data period is the two comparator periods before the 64th edge. The levels
+# take the two data periods before it, since the square measure needs two of each edge.
+set mean_light [waves::mean $t $light [expr {$period_64 - 80e-9}] $period_64]
+set lock_wave [measure::square $t $light [expr {$period_64 - 160e-9}] $period_64]
+set ratio [measure::ratio_db [dict get $lock_wave high] [dict get $lock_wave low]]
+
+# BURST FIGURES
+# Sixteen whole data periods, starting 60 ns after BEN rises again.
+set enable_on [lindex [waves::crossings $t $enable $threshold rise $cal_off] 0]
+if {$enable_on eq ""} {
+    error "system: BEN does not rise after the window"
+}
+set data_rises [waves::crossings $t $differential 0 rise [expr {$enable_on + 60e-9}]]
+if {[llength $data_rises] < 17} {
+    error "system: fewer than sixteen data periods in the burst"
+}
+set burst_light [waves::mean $t $light [lindex $data_rises 0] [lindex $data_rises 16]]
+
+# CODES AFTER EACH LOAD
+set bias_bits [lmap k {0 1 2 3 4 5} {waves::column $data v(bc$k)}]
+set mod_bits [lmap k {0 1 2 3 4 5} {waves::column $data v(mc$k)}]
+set previous ""
+set count 0
+foreach fall $clock_falls {
+    if {$fall > $period_64} break
+    set sample [expr {$fall + 10e-9}]
+    set codes [list [measure::code_at $t $bias_bits $threshold $sample] [measure::code_at $t $mod_bits $threshold $sample]]
+    if {$codes ne $previous} {
+        incr count
+        puts [format "load_%02d_ns = %.1f" $count [expr {$fall * 1e9}]]
+        puts [format "load_%02d_bias = %d" $count [lindex $codes 0]]
+        puts [format "load_%02d_mod = %d" $count [lindex $codes 1]]
+        set previous $codes
+    }
+}
+
+puts [format "mon_error_pct = %.3f" [expr {100.0 * ($mean_light / $target_mw - 1.0)}]]
+puts [format "er_error_db = %.3f" [expr {$ratio - 10.0}]]
+puts [format "burst_power_error_pct = %.3f" [expr {100.0 * ($burst_light / $target_mw - 1.0)}]]
+puts [format "locked = %d" [expr {[waves::value_at $t [waves::column $data v(locked)] $period_64] > $threshold}]]
+puts [format "at_limit = %d" [expr {[waves::value_at $t [waves::column $data v(at_limit)] $period_64] > $threshold}]]
+puts [format "final_bias_code = %d" [measure::code_at $t $bias_bits $threshold $period_64]]
+puts [format "final_mod_code = %d" [measure::code_at $t $mod_bits $threshold $period_64]]

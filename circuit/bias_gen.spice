@@ -1,0 +1,46 @@
+.subckt bias_gen VDD VSS VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN
+* REFERENCE DIODE
+* The IREF net is also mon_ref's mirror gate, so the monitor reference is one mirror away
+* from the reference current. Every NMOS here uses the same 1 um by 8 um finger as mon_ref.
+Xnref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=8 nf=11 ad=1.74 as=1.74 pd=7.54 ps=7.54 $ 11 fingers of 0.91 uA, 88 um2 for matching
+Cref IREF VSS 1p $ bench pin and route
+
+* DAC REFERENCE SINKS
+Xndacb IDACB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=8 nf=11 ad=1.74 as=1.74 pd=7.54 ps=7.54 $ 1:1, sets the bias DAC unit
+Xndacm IDACM IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=8 nf=11 ad=1.74 as=1.74 pd=7.54 ps=7.54 $ 1:1, sets the modulation DAC unit
+
+* PMOS DISTRIBUTION
+Xnpd VPB IREF VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=8 nf=11 ad=1.74 as=1.74 pd=7.54 ps=7.54 $ 10 uA into the PMOS diode
+Xppd VPB VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 0.3 V overdrive at 10 uA
+Xppre IPRE VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ 20 uA predriver tail reference
+Xptia ITIA VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA TIA reference
+Xpint IINT VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA integrator reference
+Xpcas NC1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the thick-oxide reference
+Cvpb VPB VDD 2p $ keeps the shared gate quiet against output kicks
+
+* COMMON-MODE REFERENCE
+* VCM drives gates only, so a plain divider is enough; the MIM keeps it quiet.
+Xrcm1 VDD VCM VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm, 9 uA through the pair at 1.8 V
+Xrcm2 VCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ matched half
+Xccm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+
+* CASCODE BIAS REPLICA
+* A thick-oxide diode at the output cascodes' current density sits on a resistor that stands
+* for the tail, steering and switch drops (0.33 V), so the stack keeps 0.8 V of compliance.
+Xnhv NC1 NC1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA thick-oxide reference diode
+Xnhv2 NP1 NC1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:10, 100 uA replica current
+Xphv1 NP1 NP1 VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ VDDIO mirror diode
+Xphv2 VCASN NP1 VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA charges the 100 pF on VCASN within 2 us
+Xncr VCASN VCASN NCS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the mod cascodes at 12.6 mA
+Xrcs NCS VSS VSS sky130_fd_pr__res_high_po w=2 l=20 $ 3.3 kohm, 0.33 V at 100 uA
+
+* WIRE LOADS
+Cw_ipre IPRE VSS 30f $ route to predriver
+Cw_itia ITIA VSS 30f $ route to tia
+Cw_iint IINT VSS 30f $ route to integrator
+Cw_iref IREF VSS 30f $ route to mon_ref
+Cw_idacb IDACB VSS 20f $ route to bias DAC
+Cw_idacm IDACM VSS 20f $ route to modulation DAC
+Cw_vcm VCM VSS 50f $ route to tia and swap
+Cw_vcasn VCASN VSS 50f $ route to the output cascodes
+.ends bias_gen

@@ -1,0 +1,45 @@
+.subckt dac6 VDD VSS IREFP B0 B1 B2 B3 B4 B5 IOUT unit=1
+* REFERENCE
+Xref IREFP IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=10 ad=6.38 as=6.38 pd=14.38 ps=14.38 $ ten unit fingers at 10 uA, about 0.15 V overdrive
+
+* BINARY-WEIGHTED SOURCES AND STEERING
+* Every source is built of the same 4 um finger as the reference, because narrower
+* devices carry visibly more current per um and broke monotonicity. Off bits dump to
+* VSS, so no source ever collapses. The low-VT switches keep the source drains near
+* 0.9 V, because a standard PMOS with its gate at VSS would need about 1.2 V there.
+Xsrc0 S0 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={4*min(16,1*unit)} l=2 nf={min(16,1*unit)} m={max(1,1*unit/16)} ad={0.58*(min(16,1*unit)+1)} as={0.58*(min(16,1*unit)+1)} pd={1.58*(min(16,1*unit)+1)} ps={1.58*(min(16,1*unit)+1)} $ one 1 uA finger per unit, 2 um long for matching and output resistance
+Xon0 IOUT B0N S0 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,0.5*unit)} l=0.35 ad={0.29*max(0.42,0.5*unit)} as={0.29*max(0.42,0.5*unit)} pd={2*max(0.42,0.5*unit)+0.58} ps={2*max(0.42,0.5*unit)+0.58} $ minimum length of the low-VT PMOS
+Xoff0 VSS B0 S0 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,0.5*unit)} l=0.35 ad={0.29*max(0.42,0.5*unit)} as={0.29*max(0.42,0.5*unit)} pd={2*max(0.42,0.5*unit)+0.58} ps={2*max(0.42,0.5*unit)+0.58}
+Xsrc1 S1 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={4*min(16,2*unit)} l=2 nf={min(16,2*unit)} m={max(1,2*unit/16)} ad={0.58*(min(16,2*unit)+1)} as={0.58*(min(16,2*unit)+1)} pd={1.58*(min(16,2*unit)+1)} ps={1.58*(min(16,2*unit)+1)} $ weight 2
+Xon1 IOUT B1N S1 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,1.0*unit)} l=0.35 ad={0.29*max(0.42,1.0*unit)} as={0.29*max(0.42,1.0*unit)} pd={2*max(0.42,1.0*unit)+0.58} ps={2*max(0.42,1.0*unit)+0.58}
+Xoff1 VSS B1 S1 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,1.0*unit)} l=0.35 ad={0.29*max(0.42,1.0*unit)} as={0.29*max(0.42,1.0*unit)} pd={2*max(0.42,1.0*unit)+0.58} ps={2*max(0.42,1.0*unit)+0.58}
+Xsrc2 S2 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={4*min(16,4*unit)} l=2 nf={min(16,4*unit)} m={max(1,4*unit/16)} ad={0.58*(min(16,4*unit)+1)} as={0.58*(min(16,4*unit)+1)} pd={1.58*(min(16,4*unit)+1)} ps={1.58*(min(16,4*unit)+1)} $ weight 4
+Xon2 IOUT B2N S2 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,2.0*unit)} l=0.35 ad={0.29*max(0.42,2.0*unit)} as={0.29*max(0.42,2.0*unit)} pd={2*max(0.42,2.0*unit)+0.58} ps={2*max(0.42,2.0*unit)+0.58}
+Xoff2 VSS B2 S2 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,2.0*unit)} l=0.35 ad={0.29*max(0.42,2.0*unit)} as={0.29*max(0.42,2.0*unit)} pd={2*max(0.42,2.0*unit)+0.58} ps={2*max(0.42,2.0*unit)+0.58}
+Xsrc3 S3 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={4*min(16,8*unit)} l=2 nf={min(16,8*unit)} m={max(1,8*unit/16)} ad={0.58*(min(16,8*unit)+1)} as={0.58*(min(16,8*unit)+1)} pd={1.58*(min(16,8*unit)+1)} ps={1.58*(min(16,8*unit)+1)} $ weight 8
+Xon3 IOUT B3N S3 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,4.0*unit)} l=0.35 ad={0.29*max(0.42,4.0*unit)} as={0.29*max(0.42,4.0*unit)} pd={2*max(0.42,4.0*unit)+0.58} ps={2*max(0.42,4.0*unit)+0.58}
+Xoff3 VSS B3 S3 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,4.0*unit)} l=0.35 ad={0.29*max(0.42,4.0*unit)} as={0.29*max(0.42,4.0*unit)} pd={2*max(0.42,4.0*unit)+0.58} ps={2*max(0.42,4.0*unit)+0.58}
+Xsrc4 S4 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={4*min(16,16*unit)} l=2 nf={min(16,16*unit)} m={max(1,16*unit/16)} ad={0.58*(min(16,16*unit)+1)} as={0.58*(min(16,16*unit)+1)} pd={1.58*(min(16,16*unit)+1)} ps={1.58*(min(16,16*unit)+1)} $ weight 16
+Xon4 IOUT B4N S4 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,8.0*unit)} l=0.35 ad={0.29*max(0.42,8.0*unit)} as={0.29*max(0.42,8.0*unit)} pd={2*max(0.42,8.0*unit)+0.58} ps={2*max(0.42,8.0*unit)+0.58}
+Xoff4 VSS B4 S4 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,8.0*unit)} l=0.35 ad={0.29*max(0.42,8.0*unit)} as={0.29*max(0.42,8.0*unit)} pd={2*max(0.42,8.0*unit)+0.58} ps={2*max(0.42,8.0*unit)+0.58}
+Xsrc5 S5 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={4*min(16,32*unit)} l=2 nf={min(16,32*unit)} m={max(1,32*unit/16)} ad={0.58*(min(16,32*unit)+1)} as={0.58*(min(16,32*unit)+1)} pd={1.58*(min(16,32*unit)+1)} ps={1.58*(min(16,32*unit)+1)} $ weight 32
+Xon5 IOUT B5N S5 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,16.0*unit)} l=0.35 ad={0.29*max(0.42,16.0*unit)} as={0.29*max(0.42,16.0*unit)} pd={2*max(0.42,16.0*unit)+0.58} ps={2*max(0.42,16.0*unit)+0.58}
+Xoff5 VSS B5 S5 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,16.0*unit)} l=0.35 ad={0.29*max(0.42,16.0*unit)} as={0.29*max(0.42,16.0*unit)} pd={2*max(0.42,16.0*unit)+0.58} ps={2*max(0.42,16.0*unit)+0.58}
+
+* BIT INVERTERS
+Xinvn0 B0N B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives two small gates
+Xinvp0 B0N B0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinvn1 B1N B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp1 B1N B1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinvn2 B2N B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp2 B2N B2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinvn3 B3N B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp3 B3N B3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinvn4 B4N B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp4 B4N B4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinvn5 B5N B5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp5 B5N B5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE LOAD
+Cw_iout IOUT VSS 20f $ route to the output-stage mirror
+.ends dac6

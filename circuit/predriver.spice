@@ -1,0 +1,75 @@
+.subckt predriver VDD VSS DP DN TXCAL CALSEL IPRE D DB DATA
+
+* TERMINATION
+XRterm DP DN VSS sky130_fd_pr__res_high_po w=10 l=1.8 $ 100 ohm
+
+* TAIL BIAS
+Xbias IPRE IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA
+Xtaila TA IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ 160 uA at 5 uA/um, saturated near 0.1 V
+Xtailb TB IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ matches taila
+
+* INPUT STAGES
+* Two stages with swapped inputs feed the D and DB chains, so each edge at the switch pair
+* meets one rising and one falling output and their slew asymmetry cancels at the crossing.
+* The pairs are low-VT to keep the tails in saturation at 0.8 V of common mode and -40 C.
+Xina DIA DP TA VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low density keeps the tail near 0.1 V at 0.8 V CM, ss_cold
+Xinab OA DN TA VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches ina
+Xloada DIA DIA VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide, so the balanced output stays near mid-supply
+Xloadab OA DIA VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches loada
+Xinb DIB DN TB VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches ina
+Xinbb OB DP TB VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches ina
+Xloadb DIB DIB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches loada
+Xloadbb OB DIB VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches loada
+
+* LOGIC LEVEL
+Xsqan NA OA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ threshold near the stage's balanced output
+Xsqap NA OA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xsqbn NB OB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches sqa
+Xsqbp NB OB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* CALIBRATION MUX
+Xcalsn CALSELB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static during a burst
+Xcalsp CALSELB CALSEL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtxcn TXCALB TXCAL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 12.5 MHz only
+Xtxcp TXCALB TXCAL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xmuxan MA CALSELB NA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal on-resistance up and down
+Xmuxap MA CALSEL NA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmuxatn MA CALSEL TXCALB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches muxa
+Xmuxatp MA CALSELB TXCALB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmuxbn MB CALSELB NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches muxa
+Xmuxbp MB CALSEL NB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmuxbtn MB CALSEL TXCAL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches muxa
+Xmuxbtp MB CALSELB TXCAL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* TAPER TO D
+* The last stage has a strong PMOS and a weak NMOS, so D and DB cross near 1.2 V and the
+* switch pair never turns fully off at a data edge.
+Xda1n DA1 MA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout near 4
+Xda1p DA1 MA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xda2n DA2 DA1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout near 4
+Xda2p DA2 DA1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xda3n D DA2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ skewed, 0.15 pF of switch gate
+Xda3p D DA2 VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* TAPER TO DB
+Xdb1n DB1 MB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches da1
+Xdb1p DB1 MB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdb2n DB2 DB1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches da2
+Xdb2p DB2 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+Xdb3n DB DB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches da3
+Xdb3p DB DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+
+* DATA COPY
+* DATA taps DA1 and the same load hangs on DB1, to keep the two chains equal.
+Xdc1n DC1 DA1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout near 4
+Xdc1p DC1 DA1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdc2n DATA DC1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 90 fF of logic plus wire
+Xdc2p DATA DC1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdd1n DD1 DB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, matches dc1
+Xdd1p DD1 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE LOADS
+Cw_d D VSS 30f $ wire load estimate
+Cw_db DB VSS 30f $ wire load estimate
+Cw_data DATA VSS 60f $ wire load estimate, three blocks
+.ends predriver

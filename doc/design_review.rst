@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed by hand before any circuit was drawn, and again later by a second reading
+of the plan and the specification. Each finding below was shown with a concrete failing case.
+The fixes are built into the first cut. The last column names the run or test that covers each
+finding today; a finding whose check is not built yet says so and stands on signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A series burst gate leaves the 1:100 tail at Vds = 0 while BEN is low. At burst-on it takes
+       back 30 to 40 fC of channel charge from a gate bypass sized for a 20 ns code step, so the
+       current overshoots by 12 to 40% and burst-on misses 4 ns.
+     - serious
+     - Burst steering pairs send both tail currents to OUTB while BEN is low, so the tails never
+       leave saturation.
+     - burst bench at every corner (t_on_ns, mirror_kick_mv)
+   * - R2
+     - OUT falls about 2 V at burst-on and pulls about 2 pC through the cascodes' Cgd. On a few pF
+       VCASN falls by 0.4 V and the stack drops out for 5 to 10 ns.
+     - serious
+     - At least 100 pF of MIM on VCASN beside the cascodes, and a replica near 100 uA that still
+       charges it within 2 us.
+     - burst bench (vcasn_dip_mv), startup bench
+   * - R3
+     - The falling calibration edge inside each data period was integrated. With mon_ref 0.5 to
+       1 ns ahead of the light, the extinction-ratio loop locks 0.56 to 1.2 dB high.
+     - serious
+     - The integrator holds while CLK is high, the 20 ns after each edge.
+     - lock_er at every corner, and ``make r3`` (1 ns more in mon_ref's DATA path at tt)
+   * - R4
+     - A code loaded 20 ns after the strobe settles inside the next measured period, so the
+       dither spans three codes (10.86 dB at tt, 9.11 dB at ss_cold).
+     - serious
+     - One decision takes three comparator periods, with 40 ns of settling before the next
+       measured period.
+     - system bench (codes at each load); the logic bench's timing check is not built yet
+   * - R5
+     - The gm stage's own offset (8.5 mV at 3 sigma) takes the static error to 3.5 to 4.2% and
+       moves the extinction-ratio lock by 0.45 dB.
+     - serious
+     - The gm stage is chopped by a second swap that always follows DATA.
+     - offset bench over 30 samples (static_error, each contributor printed)
+   * - R6
+     - At -40 C one trade is 0.65 dB and one bias LSB 0.26 dB, so ending one step off each way
+       leaves 0.05 dB for every systematic error.
+     - serious
+     - Each phase ends by choosing the nearer of its two dither codes from the sign of a sum over
+       one period at each.
+     - lock_er at ss_cold with both code offsets; logic bench not built yet
+   * - R7
+     - A registered CALSEL stays high when CLK stops with CAL, and a synchronous reset with CLK
+       stopped leaves the codes unknown.
+     - serious
+     - CALSEL is the AND of CAL and the window flag, and RST_N asserts asynchronously.
+     - system bench (CLK stops with CAL); logic bench and reset test not built yet
+   * - R8
+     - From 8 LSB low at 85 C the bias code stops at 63 in the first phase (it wants 65.6).
+     - minor
+     - A final bias trim phase.
+     - lock_mean at ff_hot with code_offset = -8
+   * - R9
+     - A first reference's loop sign, read literally, would run away.
+     - minor
+     - The sign chain is written out in the sequencer.
+     - lock rows; logic bench not built yet
+   * - R10
+     - An nfet_01v8 input pair at 0.8 V of common mode and -40 C leaves under 0.1 V for its tail.
+     - minor
+     - nfet_01v8_lvt input pair.
+     - burst bench at ss_cold with 0.8 V of common mode
+   * - R11
+     - At ss_cold D and DB cross near 0.81 V, both switches are off at the crossing and the tail
+       drain steps at every edge.
+     - minor
+     - The last taper stage is skewed for a crossing near 1.2 V.
+     - burst bench at ss_cold (rise_ns, fall_ns, tail_drain_min_v)
+   * - R12
+     - The level shifter and VDDIO buffer take about 1.1 ns at ss_cold.
+     - minor
+     - The burst-on budget gives that path 1.2 ns.
+     - burst_on at ss_cold
+   * - R13
+     - Pulse-width distortion is invisible to the 12.5 MHz calibration and moves a burst's power
+       by 1.6% per 100 ps.
+     - minor
+     - A budget of 0.2 ns at every corner.
+     - burst bench (width_high_ns, width_low_ns), function rows
+   * - R14
+     - The offset bench was counted at three corners.
+     - none
+     - signoff runs sampled rows at the typical corner only, so no change.
+     - not applicable

@@ -1,0 +1,263 @@
+// Calibration sequencer for the average-power and extinction-ratio loops.
+`timescale 1ns/1ps
+
+module sequencer (
+    input  wire       CLK,
+    input  wire       RST_N,
+    input  wire       CAL,
+    input  wire       CMP,
+    input  wire [5:0] BIAS_INIT,
+    input  wire [5:0] MOD_INIT,
+    output wire [5:0] BIAS_CODE,
+    output wire [5:0] MOD_CODE,
+    output reg        TXCAL,
+    output wire       CALSEL,
+    output reg        ERMODE,
+    output wire       INTRST,
+    output reg        HOLD,
+    output reg        LOCKED,
+    output reg        AT_LIMIT
+);
+
+  // SCHEDULE
+  localparam [1:0] PHASE_POWER = 2'd0;
+  localparam [1:0] PHASE_RATIO = 2'd1;
+  localparam [1:0] PHASE_TRIM  = 2'd2;
+
+  localparam [1:0] KIND_STEP   = 2'd0;
+  localparam [1:0] KIND_SWITCH = 2'd1;  // first half of a nearer-code choice
+  localparam [1:0] KIND_PICK   = 2'd2;  // second half, picks one of the two codes
+
+  localparam [4:0] LAST_SLOT = 5'd17;
+  localparam [5:0] CODE_MAX  = 6'd63;
+
+  function automatic [1:0] phase_of(input [4:0] slot);
+    if (slot <= 5'd6)
+      phase_of = PHASE_POWER;
+    else if (slot <= 5'd12)
+      phase_of = PHASE_RATIO;
+    else
+      phase_of = PHASE_TRIM;
+  endfunction
+
+  function automatic [1:0] kind_of(input [4:0] slot);
+    case (slot)
+      5'd5, 5'd11, 5'd16: kind_of = KIND_SWITCH;
+      5'd6, 5'd12, 5'd17: kind_of = KIND_PICK;
+      default:            kind_of = KIND_STEP;
+    endcase
+  endfunction
+
+  function automatic [5:0] step_of(input [4:0] slot);
+    case (slot)
+      5'd0:                step_of = 6'd16;
+      5'd1, 5'd7:          step_of = 6'd8;
+      5'd2, 5'd8, 5'd13:   step_of = 6'd4;
+      5'd3, 5'd9, 5'd14:   step_of = 6'd2;
+      default:             step_of = 6'd1;
+    endcase
+  endfunction
+
+  function automatic [5:0] smaller(input [5:0] first, input [5:0] second);
+    smaller = (first < second) ? first : second;
+  endfunction
+
+  // RESET RELEASE
+  reg reset_meta;
+  reg ready;
+
+  always @(posedge CLK or negedge RST_N)
+    if (!RST_N)
+      {reset_meta, ready} <= 2'b00;
+    else
+      {reset_meta, ready} <= {1'b1, reset_meta};
+
+  // Search state is cleared while CAL is low, so a window that lost its clock
+  // before CAL fell still leaves the sequencer ready for the next one.
+  wire search_clear_n = CAL & ready;
+
+  // WINDOW
+  reg cal_meta;
+  reg window;
+
+  always @(posedge CLK or negedge search_clear_n)
+    if (!search_clear_n)
+      {cal_meta, window} <= 2'b00;
+    else
+      {cal_meta, window} <= {1'b1, cal_meta};
+
+  assign CALSEL = CAL & window;
+
+  wire starting = cal_meta & ~window;
+
+  // SLOT COUNTER
+  reg       started;
+  reg       finished;
+  reg [1:0] beat;             // 0 and 1 measured, 2 compared
+  reg [4:0] slot;
+  reg       comparing;
+  reg       outside_measure;  // rising-edge half of INTRST
+
+  always @(posedge CLK or negedge search_clear_n)
+    if (!search_clear_n) begin
+      TXCAL           <= 1'b0;
+      started         <= 1'b0;
+      finished        <= 1'b0;
+      beat            <= 2'd0;
+      slot            <= 5'd0;
+      comparing       <= 1'b0;
+      outside_measure <= 1'b1;
+      HOLD            <= 1'b0;
+    end else begin
+      if (window)
+        TXCAL <= ~TXCAL;
+
+      if (!started) begin
+        started         <= window;
+        outside_measure <= ~window;
+      end else if (!finished) begin
+        comparing       <= (beat == 2'd1);
+        outside_measure <= (beat == 2'd1) || (beat == 2'd2 && slot == LAST_SLOT);
+        HOLD            <= (beat == 2'd1) && (kind_of(slot) == KIND_SWITCH);
+
+        if (beat == 2'd2) begin
+          beat <= 2'd0;
+          if (slot == LAST_SLOT)
+            finished <= 1'b1;
+          else
+            slot <= slot + 5'd1;
+        end else begin
+          beat <= beat + 2'd1;
+        end
+      end
+    end
+
+  // MOVES
+  wire [1:0] phase = phase_of(slot);
+  wire [1:0] kind  = kind_of(slot);
+  wire [5:0] step  = step_of(slot);
+  wire       high  = CMP;
+
+  reg  [5:0] bias_working, mod_working;
+  reg  [5:0] bias_previous, mod_previous;
+  reg  [5:0] bias_committed, mod_committed;
+
+  reg  [5:0] bias_moved, mod_moved;
+  reg  [5:0] amount;
+
+  always_comb begin
+    bias_moved = bias_working;
+    mod_moved  = mod_working;
+
+    if (phase == PHASE_RATIO) begin
+      if (high) begin
+        amount     = smaller(step, smaller(mod_working, (CODE_MAX - bias_working) >> 1));
+        mod_moved  = mod_working - amount;
+        bias_moved = bias_working + (amount << 1);
+      end else begin
+        amount     = smaller(step, smaller(CODE_MAX - mod_working, bias_working >> 1));
+        mod_moved  = mod_working + amount;
+        bias_moved = bias_working - (amount << 1);
+      end
+    end else begin
+      if (high) begin
+        amount     = smaller(step, bias_working);
+        bias_moved = bias_working - amount;
+      end else begin
+        amount     = smaller(step, CODE_MAX - bias_working);
+        bias_moved = bias_working + amount;
+      end
+    end
+  end
+
+  // NEARER-CODE CHOICE
+  wire previous_darker = (phase == PHASE_RATIO) ? (mod_previous < mod_working)
+                                                : (bias_previous < bias_working);
+  wire pick_previous   = (high == previous_darker);
+
+  wire [5:0] bias_picked = pick_previous ? bias_previous : bias_working;
+  wire [5:0] mod_picked  = pick_previous ? mod_previous  : mod_working;
+
+  // A phase ends at a limit when the code it keeps cannot move one more LSB
+  // (or one more trade) the way the last decision asked. Cuts of the larger
+  // steps on the way are normal in the search and are not flagged.
+  wire ended_at_limit =
+      (phase == PHASE_RATIO) ? (high ? (mod_picked == 6'd0 || bias_picked > CODE_MAX - 6'd2)
+                                     : (mod_picked == CODE_MAX || bias_picked < 6'd2))
+                             : (high ? (bias_picked == 6'd0) : (bias_picked == CODE_MAX));
+
+  // CODE REGISTERS
+  // Codes load on the falling edge that reads CMP and have 40 ns to settle
+  // before the next integration starts.
+  always @(negedge CLK)
+    if (!ready) begin
+      bias_working   <= BIAS_INIT;
+      mod_working    <= MOD_INIT;
+      bias_committed <= BIAS_INIT;
+      mod_committed  <= MOD_INIT;
+    end else if (starting) begin
+      bias_working <= bias_committed;
+      mod_working  <= mod_committed;
+    end else if (comparing) begin
+      case (kind)
+        KIND_STEP: begin
+          bias_previous <= bias_working;
+          mod_previous  <= mod_working;
+          bias_working  <= bias_moved;
+          mod_working   <= mod_moved;
+        end
+        KIND_SWITCH: begin
+          bias_previous <= bias_working;
+          mod_previous  <= mod_working;
+          bias_working  <= bias_previous;
+          mod_working   <= mod_previous;
+        end
+        default: begin
+          bias_working <= bias_picked;
+          mod_working  <= mod_picked;
+          if (slot == LAST_SLOT) begin
+            bias_committed <= bias_picked;
+            mod_committed  <= mod_picked;
+          end
+        end
+      endcase
+    end
+
+  // FALLING-EDGE CONTROLS
+  reg reset_after_fall;  // falling-edge half of INTRST
+
+  always @(negedge CLK or negedge search_clear_n)
+    if (!search_clear_n) begin
+      reset_after_fall <= 1'b1;
+      ERMODE           <= 1'b0;
+    end else begin
+      reset_after_fall <= outside_measure & ~HOLD;
+      if (comparing)
+        ERMODE <= (phase_of(slot + 5'd1) == PHASE_RATIO);
+    end
+
+  // INTRST is the AND of a rising-edge and a falling-edge flop. Only one of
+  // them changes at any edge, which keeps the output free of glitches.
+  assign INTRST = outside_measure & reset_after_fall;
+
+  // STATUS
+  always @(negedge CLK or negedge ready)
+    if (!ready) begin
+      LOCKED   <= 1'b0;
+      AT_LIMIT <= 1'b0;
+    end else if (starting) begin
+      AT_LIMIT <= 1'b0;
+    end else if (comparing) begin
+      if (kind == KIND_PICK && ended_at_limit)
+        AT_LIMIT <= 1'b1;
+      if (slot == LAST_SLOT)
+        LOCKED <= 1'b1;
+    end
+
+  // OUTPUTS
+  // The init pins drive the codes directly while reset is held, because the
+  // code registers only load them on a clock edge.
+  assign BIAS_CODE = !ready ? BIAS_INIT : window ? bias_working : bias_committed;
+  assign MOD_CODE  = !ready ? MOD_INIT  : window ? mod_working  : mod_committed;
+
+endmodule

@@ -1,0 +1,146 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+
+# SYNTHETIC WAVES
+# A trapezoid train: each entry of edges is {rise fall} in seconds, 0 to 100%, period 10 ns.
+proc trapezoid {low high edges {period 10e-9}} {
+    set t {}
+    set y {}
+    set start 0.0
+    foreach pair $edges {
+        lassign $pair rise fall
+        lappend t $start [expr {$start + $rise}] [expr {$start + $period / 2}] [expr {$start + $period / 2 + $fall}]
+        lappend y $low $high $high $low
+        set start [expr {$start + $period}]
+    }
+    lappend t $start
+    lappend y $low
+    return [list $t $y]
+}
+
+proc near {a b tolerance} {
+    expr {abs($a - $b) <= $tolerance}
+}
+
+# SQUARE WAVE
+test square-levels {plateau levels of a 2 to 10 mA wave} -body {
+    lassign [trapezoid 2 10 [lrepeat 4 {1e-9 0.5e-9}]] t y
+    set wave [measure::square $t $y 0 40e-9]
+    list [near [dict get $wave high] 10 1e-9] [near [dict get $wave low] 2 1e-9]
+} -result {1 1}
+
+test square-edges {20 to 80% of a 1 ns rise and a 0.5 ns fall} -body {
+    lassign [trapezoid 2 10 [lrepeat 4 {1e-9 0.5e-9}]] t y
+    set wave [measure::square $t $y 0 40e-9]
+    list [near [dict get $wave rise] 0.6e-9 1e-13] [near [dict get $wave fall] 0.3e-9 1e-13]
+} -result {1 1}
+
+test square-worst-slow-first {worst rise with the slow edge first} -body {
+    lassign [trapezoid 0 8 {{2e-9 1e-9} {1e-9 1e-9} {1e-9 1e-9} {1e-9 1e-9}}] t y
+    set wave [measure::square $t $y 0 40e-9]
+    near [dict get $wave rise] 1.2e-9 1e-13
+} -result 1
+
+test square-worst-slow-last {worst fall with the slow edge last} -body {
+    lassign [trapezoid 0 8 {{1e-9 0.4e-9} {1e-9 0.4e-9} {1e-9 0.4e-9} {1e-9 2e-9}}] t y
+    set wave [measure::square $t $y 0 39e-9]
+    near [dict get $wave fall] 1.2e-9 1e-13
+} -result 1
+
+test square-widths {high and low widths at the midpoint} -body {
+    lassign [trapezoid 0 8 [lrepeat 4 {1e-9 1e-9}]] t y
+    set wave [measure::square $t $y 0 40e-9]
+    list [near [dict get $wave high_width] 5e-9 1e-13] [near [dict get $wave low_width] 5e-9 1e-13]
+} -result {1 1}
+
+test square-flat {a flat record is an error} -body {
+    measure::square {0 1e-9 2e-9} {1 1 1} 0 2e-9
+} -returnCodes error -match glob -result {*flat*}
+
+# TURN-ON AND TURN-OFF
+test turn-on-overshoot {settling into 10% after an overshoot} -body {
+    # 0 at 1 ns, 12 at 2 ns, back to 10 at 3 ns: leaves the band above 11 and re-enters at 2.5 ns
+    set t {0 1e-9 2e-9 3e-9 6e-9}
+    set y {0 0 12 10 10}
+    near [measure::turn_on $t $y 0.5e-9 6e-9 10] 2.0e-9 1e-13
+} -result 1
+
+test turn-on-late {no settling inside the window gives an empty answer} -body {
+    measure::turn_on {0 1e-9 5e-9 6e-9} {0 0 5 10} 0 5e-9 10
+} -result {}
+
+test turn-off-decay {last crossing of 20 uA after the enable edge} -body {
+    # 8 mA falling linearly to 0 over 8 ns from 1 ns: 0.020 mA is crossed at 8.98 ns
+    set t {0 1e-9 9e-9 12e-9}
+    set y {8 8 0 0}
+    near [measure::turn_off $t $y 0.5e-9 0.020] [expr {8.98e-9 - 0.5e-9}] 1e-13
+} -result 1
+
+test turn-off-stuck {current still above the limit at the end is an error} -body {
+    measure::turn_off {0 1e-9 2e-9} {8 4 1} 0 0.020
+} -returnCodes error -match glob -result {*still*}
+
+# AVERAGES
+test mean-triangle {mean of a ramp over part of its length} -body {
+    near [waves::mean {0 1 2} {0 1 2} 0.5 1.5] 1.0 1e-12
+} -result 1
+
+# CODES AND RATIOS
+test code-at {a code read from six bit waveforms} -body {
+    set t {0 1e-9 2e-9}
+    set bits [list {0 1.8 1.8} {0 0 0} {1.8 1.8 0} {0 0 0} {0 1.8 1.8} {1.8 1.8 1.8}]
+    list [measure::code_at $t $bits 0.9 0] [measure::code_at $t $bits 0.9 1e-9] [measure::code_at $t $bits 0.9 2e-9]
+} -result {36 53 49}
+
+test ratio-ten {a ratio of ten is 10 dB} -body {
+    expr {abs([measure::ratio_db 181.8 18.18] - 10.0) < 1e-9}
+} -result 1
+
+test ratio-swapped {levels given low first read as a negative ratio} -body {
+    expr {abs([measure::ratio_db 18.18 181.8] + 10.0) < 1e-9}
+} -result 1
+
+test ratio-zero {a zero level is an error} -body {
+    measure::ratio_db 1.0 0.0
+} -returnCodes error -match glob -result {*no ratio*}
+
+# SETTLING
+test settle-ramp {settling of a ramp into a 2% band} -body {
+    # 0 to 10 over 0 to 1 us, flat after: enters [9.8, 10.2] at 0.98 us
+    expr {abs([waves::settle_time {0 1e-6 5e-6} {0 10 10} 9.8 10.2 0 5e-6] - 0.98e-6) < 1e-12}
+} -result 1
+
+test settle-ringing {the last entry into the band counts} -body {
+    # overshoots to 11 at 1 us, back inside at 1.8 us
+    expr {abs([waves::settle_time {0 1e-6 2e-6 5e-6} {0 11 10 10} 9.8 10.2 0 5e-6] - 1.8e-6) < 1e-12}
+} -result 1
+
+test settle-never {a signal outside the band at the end gives an empty answer} -body {
+    waves::settle_time {0 1e-6 2e-6} {0 5 8} 9.8 10.2 0 2e-6
+} -result {}
+
+# READING
+test read-small {a three-sample record keeps its names and values} -body {
+    set data [waves::read [file join [file dirname [info script]] cases small.dat]]
+    list [waves::column $data V(OUT)] [waves::column $data i(vdd)] [dict keys $data]
+} -result {{0 0.9 1.8} {1e-3 1e-3 2e-3} {time v(out) i(vdd)}}
+
+# BAD INPUT
+test read-missing {a missing file is an error} -body {
+    waves::read [file join [temporaryDirectory] no_such_file.dat]
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test read-garbled {a non-numeric field is an error} -body {
+    waves::read [file join [file dirname [info script]] cases garbled.dat]
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-short {a record of one sample is an error} -body {
+    waves::read [file join [file dirname [info script]] cases one_sample.dat]
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test column-missing {asking for an absent vector is an error} -body {
+    waves::column [dict create time {0 1}] v(out)
+} -returnCodes error -match glob -result {*no vector*}
+
+cleanupTests
