@@ -11,15 +11,22 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set vcsel [offset::read_file [file join $root benches vcsel.spice]]
 set vdd $env(SIGNOFF_VDD)
 
-# DETECTION CHAIN FLIP POINT
+# DETECTION CHAIN FLIP POINTS
+# Average-power mode: the mean at which the decision flips, at a ratio of 10. Extinction-ratio
+# mode: the ratio at which it flips, with the mean held at the first flip point.
 set chain [offset::read_file [file join $root benches offset_chain.spice]]
-proc decide {mean_ua} {
+proc chain_decision {mean_ua ratio ermode} {
     global folder header cells chain vdd
-    set deck [offset::compose "offset chain at $mean_ua uA" $header $cells \
-        [string map [list @MEAN@ [format %.6g [expr {$mean_ua * 1e-6}]]] $chain]]
+    lassign [offset::levels $mean_ua $ratio] high low
+    set deck [offset::compose "offset chain, mean $mean_ua uA, ratio $ratio" $header $cells \
+        [string map [list @HIGH@ [format %.6g [expr {$high * 1e-6}]] @LOW@ [format %.6g [expr {$low * 1e-6}]] \
+            @ERMODE@ [expr {$ermode ? $vdd : 0}]] $chain]]
     return [offset::decision [offset::run_ngspice $folder chain $deck] $vdd]
 }
-set flip [offset::bisect decide 80.0 120.0 10]
+proc decide_mean {mean_ua} {chain_decision $mean_ua 10.0 0}
+set flip [offset::bisect decide_mean 80.0 120.0 10]
+proc decide_ratio {ratio} {chain_decision $::flip $ratio 1}
+set ratio_flip [offset::bisect decide_ratio 6.0 16.0 9]
 
 # BLOCK CONTRIBUTORS
 set dc [offset::run_ngspice $folder contributors [offset::compose "offset contributors" $header $cells \
@@ -60,3 +67,4 @@ puts [format "tia_pct = %.4f" $tia_ua]
 puts [format "rest_pct = %.4f" [expr {$flip_pct - ($mon_ref_ua - 100.0) - $tia_ua}]]
 puts [format "quant_pct = %.4f" $quant_pct]
 puts [format "static_error_pct = %.4f" [expr {$flip_pct + $quant_pct}]]
+puts [format "er_offset_db = %.4f" [expr {10.0 * log10($ratio_flip) - 10.0}]]

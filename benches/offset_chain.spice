@@ -23,20 +23,21 @@ cd D 0 1p
 cdb DB 0 1p
 
 * PHOTODIODE
-* The light follows DATA through a 1 ns lag, at a ratio of 10 about the mean under test.
+* The light follows DATA through a 1 ns lag, between the two levels under test.
 bdata DATAS 0 V = v(DATA)
 rlag DATAS LIGHT 1k
 clag LIGHT 0 1p
-bpd VDD MON I = @MEAN@*(2/11)*(1+9*v(LIGHT)/{vdd})
+bpd VDD MON I = @LOW@+(@HIGH@-@LOW@)*v(LIGHT)/{vdd}
 cpd MON 0 2p
 
-* DETECTION CHAIN, AVERAGE-POWER MODE
+* DETECTION CHAIN
 xmon_ref VDD 0 MON DATA IREF mon_ref
 xtia VDD 0 MON VCM ITIA TOUT tia
 xswap VDD 0 TOUT VCM DATA ERMODE SWP SWN swap
 xintegrator VDD 0 SWP SWN DATA CLK HOLD INTRST IINT INTP INTN integrator
 xcomparator VDD 0 INTP INTN CLK CMP comparator
-rermode ERMODE 0 1k
+vermode ERMODES 0 @ERMODE@
+rermode ERMODES ERMODE 1k
 rhold HOLD 0 1k
 ccmp CMP 0 5f
 

@@ -102,3 +102,48 @@ First review
      - none
      - signoff runs sampled rows at the typical corner only, so no change.
      - not applicable
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The host stops CLK after a good calibration and then drops CAL. With no edge while CAL is
+       low, the window flag and done state stay set, so the next window never starts and 25 C
+       codes stay in use at 85 C (3.1 mW instead of 4 mW).
+     - serious
+     - The window flag and the search state, not the codes, clear asynchronously while CAL is
+       low and release on CLK.
+     - the logic bench case with two windows and CLK stopped between them, not built yet
+   * - C2
+     - The comparator period between the two measured periods of a nearer-code choice is not
+       reset, so its CLK-low half adds one data polarity to the sum. In an 85 C case this picks
+       the farther code, 0.7 trade off.
+     - serious
+     - The sequencer drives HOLD through that whole comparator period, and the integrator's hold
+       switch stays open while CLK or HOLD is high.
+     - system bench at every corner (lock_er); logic bench not built yet
+   * - C3
+     - A window that ends early leaves mid-search codes on the DACs, for example bias 54 after
+       the first decision (0.64 dB high) or codes 22 and 49 after the first trade (about 20 dB).
+     - serious
+     - The codes of the last completed search are kept in a second register, loaded at reset and
+       written only when a search finishes, and drive the DACs whenever no search runs.
+     - the logic bench case of a window cut short, not built yet
+   * - C4
+     - The TIA offset is not chopped in the average-power phase and the final trim, so it moves
+       both light levels. 1.08 uA at 3 sigma gives 10.24 dB, and with 0.46 dB of quantization
+       and 0.5 dB of systematic error the budget reaches 1.20 dB against 1 dB.
+     - serious
+     - The extinction-ratio budget carries a 0.24 dB offset term and 0.25 dB of systematic
+       error. The offset bench also finds the extinction-ratio flip point of every mismatch
+       sample, with the mean held at that sample's own power flip point.
+     - offset bench over 30 samples (er_offset_db, row offset_er of the project's configuration)

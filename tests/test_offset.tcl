@@ -41,6 +41,21 @@ test nearer-not-monotonic {falling code currents are an error} -body {
     offset::nearer_code_residual {1.85 1.80 1.95} 1.9
 } -returnCodes error -match glob -result {*not rising*}
 
+# LEVELS
+test levels-ten {a mean of 100 at a ratio of 10 is 181.8 and 18.18} -body {
+    lassign [offset::levels 100.0 10.0] high low
+    list [expr {abs($high - 181.818) < 0.001}] [expr {abs($low - 18.1818) < 0.001}]
+} -result {1 1}
+
+test levels-mean {the levels average to the mean at any ratio} -body {
+    lassign [offset::levels 97.0 7.3] high low
+    expr {abs(0.5 * ($high + $low) - 97.0) < 1e-9}
+} -result 1
+
+test levels-bad-ratio {a ratio of zero is an error} -body {
+    offset::levels 100.0 0.0
+} -returnCodes error -match glob -result {*not positive*}
+
 # LASER MODEL
 test lock-bias-25 {lock bias at 25 C is 1.91 mA} -body {
     expr {abs([offset::lock_bias_ma 25] - 1.909) < 0.001}

@@ -70,6 +70,15 @@ proc offset::bisect {decide low high steps} {
     return [expr {0.5 * ($low + $high)}]
 }
 
+# Light levels in uA of a given mean and ratio, high first.
+proc offset::levels {mean ratio} {
+    if {$ratio <= 0} {
+        error "offset: ratio $ratio is not positive"
+    }
+    set low [expr {2.0 * $mean / (1.0 + $ratio)}]
+    return [list [expr {$ratio * $low}] $low]
+}
+
 # LASER MODEL
 proc offset::threshold_ma {temperature} {
     set dt [expr {$temperature - 25.0}]
