@@ -25,7 +25,7 @@ xin_mi0 MI0 VSS VSS VDD VDD mi0_buffered sky130_fd_sc_hd__buf_2
 * the RTL as an X and count as an extra clock edge.
 abridge_in [clk_buffered rst_n_buffered cal_buffered cmp_buffered bi5_buffered bi4_buffered bi3_buffered bi2_buffered bi1_buffered bi0_buffered mi5_buffered mi4_buffered mi3_buffered mi2_buffered mi1_buffered mi0_buffered]
 + [clk_digital rst_n_digital cal_digital cmp_digital bi5_digital bi4_digital bi3_digital bi2_digital bi1_digital bi0_digital mi5_digital mi4_digital mi3_digital mi2_digital mi1_digital mi0_digital] bridge_in
-.model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
+.model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * RTL
 * The first port of each list is the most significant bit of the wrapper's vector:
@@ -38,7 +38,7 @@ acore [clk_digital rst_n_digital cal_digital cmp_digital bi5_digital bi4_digital
 * OUTPUT BRIDGES
 abridge_out [bc5_digital bc4_digital bc3_digital bc2_digital bc1_digital bc0_digital mc5_digital mc4_digital mc3_digital mc2_digital mc1_digital mc0_digital txcal_digital calsel_digital ermode_digital intrst_digital hold_digital locked_digital at_limit_digital]
 + [bc5_analog bc4_analog bc3_analog bc2_analog bc1_analog bc0_analog mc5_analog mc4_analog mc3_analog mc2_analog mc1_analog mc0_analog txcal_analog calsel_analog ermode_analog intrst_analog hold_analog locked_analog at_limit_analog] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1e-15 t_rise=100p t_fall=100p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=100p t_fall=100p
 
 * OUTPUT BUFFERS
 xout_bc5 bc5_analog VSS VSS VDD VDD BC5 sky130_fd_sc_hd__buf_2

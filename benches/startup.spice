@@ -40,12 +40,12 @@ xdump OUTB VLD dump
 
 .control
 set num_threads=1
-save v(vdd) v(vddio) @m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtia.xtail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xintegrator.xtaila.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vdd) v(vddio) @m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtia.xtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xintegrator.xtaila1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 5n 15u 0 10n
 let dac_bias = abs(@m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id])
 let dac_mod = abs(@m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id])
-let tia_tail = abs(@m.xdut.xtia.xtail.msky130_fd_pr__nfet_01v8[id])
-let integrator_tail = abs(@m.xdut.xintegrator.xtaila.msky130_fd_pr__nfet_01v8[id])
+let tia_tail = abs(@m.xdut.xtia.xtail1.msky130_fd_pr__nfet_01v8[id])
+let integrator_tail = abs(@m.xdut.xintegrator.xtaila1.msky130_fd_pr__nfet_01v8[id])
 let mon_ref_unit = abs(@m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id])
 let predriver_tail = abs(@m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id])
 let vcasn_replica = abs(@m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id])

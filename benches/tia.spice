@@ -5,69 +5,54 @@ tia loop gain and closed-loop bandwidth
 * T = i_b/i_c - 1, the ratio of the MON admittances with the amplifier active and with its output held.
 * The integrator is held in reset, so its outputs stay balanced and its pair loads TOUT as in operation.
 
-* Each bias current enters through 50 kohm with 100 fF at the source, standing in for a bias_gen
-* mirror output. The resistor is in series, so it takes no share of the 10 uA.
+* Every copy has its own bias_gen, so all three sit at the same operating point.
 
-* SUPPLY AND VCM
+* SUPPLIES
 vdd VDD 0 {vdd}
-rvcm_hi VDD VCM 100k
-rvcm_lo VCM 0 100k
-cvcm VCM 0 1p
+vddio VDDIO 0 {vddio}
 
 * COPY A, CLOSED LOOP
-iitia_a VDD itia_sa 10u
-ritia_a itia_sa itia_a 50k
-citia_a itia_sa 0 100f
-imref_a VDD imref_sa 10u
-rmref_a imref_sa imref_a 50k
-cmref_a imref_sa 0 100f
-iint_a VDD iint_sa 10u
-rint_a iint_sa iint_a 50k
-cint_a iint_sa 0 100f
+iiref_a VDD iref_a 10u
+xbias_gen_a VDD 0 VDDIO iref_a idacb_a idacm_a ipre_a itia_a iint_a vcm_a vcasn_a bias_gen
+vidacb_a idacb_a 0 1.0
+vidacm_a idacm_a 0 1.0
+vipre_a ipre_a 0 0.7
 ipd_a VDD mon_a dc 181.8u ac 0
 cpd_a mon_a 0 2p
-xref_a VDD 0 mon_a VDD imref_a mon_ref
-xtia_a VDD 0 mon_a VCM itia_a tout_a tia
-xswap_a VDD 0 tout_a VCM VDD VDD gp_a gn_a swap
+xref_a VDD 0 mon_a VDD iref_a mon_ref
+xtia_a VDD 0 mon_a vcm_a itia_a tout_a tia
+xswap_a VDD 0 tout_a vcm_a VDD VDD gp_a gn_a swap
 xint_a VDD 0 gp_a gn_a VDD 0 0 VDD iint_a op_a on_a integrator
 
 * COPY B, MON FORCED
-iitia_b VDD itia_sb 10u
-ritia_b itia_sb itia_b 50k
-citia_b itia_sb 0 100f
-imref_b VDD imref_sb 10u
-rmref_b imref_sb imref_b 50k
-cmref_b imref_sb 0 100f
-iint_b VDD iint_sb 10u
-rint_b iint_sb iint_b 50k
-cint_b iint_sb 0 100f
+iiref_b VDD iref_b 10u
+xbias_gen_b VDD 0 VDDIO iref_b idacb_b idacm_b ipre_b itia_b iint_b vcm_b vcasn_b bias_gen
+vidacb_b idacb_b 0 1.0
+vidacm_b idacm_b 0 1.0
+vipre_b ipre_b 0 0.7
 ipd_b VDD mon_b dc 181.8u
 cpd_b mon_b 0 2p
 emon_b mon_fb 0 mon_a 0 1
 vmon_b mon_b mon_fb dc 0 ac 1
-xref_b VDD 0 mon_b VDD imref_b mon_ref
-xtia_b VDD 0 mon_b VCM itia_b tout_b tia
-xswap_b VDD 0 tout_b VCM VDD VDD gp_b gn_b swap
+xref_b VDD 0 mon_b VDD iref_b mon_ref
+xtia_b VDD 0 mon_b vcm_b itia_b tout_b tia
+xswap_b VDD 0 tout_b vcm_b VDD VDD gp_b gn_b swap
 xint_b VDD 0 gp_b gn_b VDD 0 0 VDD iint_b op_b on_b integrator
 
 * COPY C, MON AND TOUT FORCED
-iitia_c VDD itia_sc 10u
-ritia_c itia_sc itia_c 50k
-citia_c itia_sc 0 100f
-imref_c VDD imref_sc 10u
-rmref_c imref_sc imref_c 50k
-cmref_c imref_sc 0 100f
-iint_c VDD iint_sc 10u
-rint_c iint_sc iint_c 50k
-cint_c iint_sc 0 100f
+iiref_c VDD iref_c 10u
+xbias_gen_c VDD 0 VDDIO iref_c idacb_c idacm_c ipre_c itia_c iint_c vcm_c vcasn_c bias_gen
+vidacb_c idacb_c 0 1.0
+vidacm_c idacm_c 0 1.0
+vipre_c ipre_c 0 0.7
 ipd_c VDD mon_c dc 181.8u
 cpd_c mon_c 0 2p
 emon_c mon_fc 0 mon_a 0 1
 vmon_c mon_c mon_fc dc 0 ac 1
 etout_c tout_c 0 tout_a 0 1
-xref_c VDD 0 mon_c VDD imref_c mon_ref
-xtia_c VDD 0 mon_c VCM itia_c tout_c tia
-xswap_c VDD 0 tout_c VCM VDD VDD gp_c gn_c swap
+xref_c VDD 0 mon_c VDD iref_c mon_ref
+xtia_c VDD 0 mon_c vcm_c itia_c tout_c tia
+xswap_c VDD 0 tout_c vcm_c VDD VDD gp_c gn_c swap
 xint_c VDD 0 gp_c gn_c VDD 0 0 VDD iint_c op_c on_c integrator
 
 .control

@@ -37,8 +37,8 @@ dict for {name channel} $runs {
     if {[catch {close $channel} message]} {
         fail "the $name run failed: $message\n$output"
     }
-    if {![regexp {er_error_db=([-+0-9.eE]+)} $output -> value]} {
-        fail "the $name run printed no er_error_db:\n$output"
+    if {![regexp {row lock_er, [^:]*: ([-+0-9.eE]+) dB} $output -> value]} {
+        fail "the $name run printed no lock_er row:\n$output"
     }
     dict set figures $name $value
 }

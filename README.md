@@ -62,6 +62,20 @@ integrator held (HOLD) in the comparator period between them. The search ends 56
 periods after CAL rises and then writes the committed codes, which drive the DACs whenever no
 search is running. A window cut short therefore leaves the last completed codes in use.
 
+## Budgets
+
+The extinction-ratio lock has 1 dB. We give it these terms:
+
+| Term | dB |
+|---|---|
+| quantization, nearer code chosen in each phase, at -40 C | 0.46 |
+| offsets, mainly the TIA offset, which is not chopped in the power phase and the trim | 0.24 |
+| systematic (delay left after the hold, swap charge, DAC steps within a trade) | 0.25 |
+| total | 0.95 |
+
+The offset term is checked on every mismatch sample of the offset bench (row offset_er), and
+the delay term by `make r3`.
+
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
