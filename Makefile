@@ -1,7 +1,3 @@
-# Targets run Tcl scripts from the repository root.
-
-CONFIG := signoff/duiker_beam.toml
-
 .PHONY: all build system test r3 clean
 
 all: system

@@ -1,7 +1,3 @@
-# Static error of the locked mean monitor current for one mismatch sample: the decision flip
-# point of the detection chain in average-power mode, found by bisection, plus the bias code
-# quantization left by the nearer-code rule. Runs in $SIGNOFF_DIR with signoff's header and cells.
-
 source [file join [file dirname [info script]] lib offset.tcl]
 
 set folder $env(SIGNOFF_DIR)
@@ -12,6 +8,8 @@ set vcsel [offset::read_file [file join $root benches vcsel.spice]]
 set vdd $env(SIGNOFF_VDD)
 
 # DETECTION CHAIN FLIP POINTS
+# The static error is the flip point of the detection chain plus the bias code quantization
+# left by the nearer-code rule, both at this sample's mismatch.
 # Average-power mode: the mean at which the decision flips, at a ratio of 10. Extinction-ratio
 # mode: the ratio at which it flips, with the mean held at the first flip point.
 set chain [offset::read_file [file join $root benches offset_chain.spice]]

@@ -1,5 +1,3 @@
-# Settling of every bias current after the supplies ramp, from startup.dat in $SIGNOFF_DIR.
-
 source [file join [file dirname [info script]] lib measure.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]

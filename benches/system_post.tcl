@@ -1,5 +1,3 @@
-# Figures of the system bench from system.dat in $SIGNOFF_DIR (or the folder given).
-
 source [file join [file dirname [info script]] lib measure.tcl]
 
 set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]

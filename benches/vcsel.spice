@@ -1,5 +1,3 @@
-* VCSEL and monitor photodiode bench model, with the 50 ohm dump load
-
 .subckt vcsel VLD OUT MON VPD VSS ILD PO aging=0
 * SERIES RESISTANCE AND JUNCTION
 Rs VLD JA 40

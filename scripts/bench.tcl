@@ -1,5 +1,3 @@
-# One bench at one corner through signoff, with optional NAME=VALUE parameters.
-
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh scripts/bench.tcl BENCH CORNER \[NAME=VALUE ...\]"
     exit 2

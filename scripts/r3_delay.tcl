@@ -1,7 +1,3 @@
-# Delay sensitivity of the extinction-ratio lock: the system bench at tt from codes 8 LSB off,
-# on the design and on a copy with about 1 ns more in mon_ref's DATA path. Writes
-# doc/runs/r3_delay.txt.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 

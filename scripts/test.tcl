@@ -1,7 +1,3 @@
-# Runs the project's own tests, then signoff on every configuration, then prints the pending list.
-# Exits non-zero on a test failure that is not a listed miss, on SIGNOFF FAIL or ERROR, or when
-# anything cannot run.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
@@ -51,7 +47,7 @@ foreach file $files {
 if {[llength $listed]} {
     puts "listed misses: [join [lsort -unique $listed] {, }]"
 }
-puts "own tests: $passed passed, $failed failed"
+puts "tests: $passed passed, $failed failed"
 if {[llength $unexpected]} {
     fail "unexpected failures: [join [lsort -unique $unexpected] {, }]"
 }

@@ -1,5 +1,3 @@
-# Figures of a two-level waveform (laser current, light) over a settled window.
-
 source [file join [file dirname [info script]] waves.tcl]
 
 namespace eval measure {}

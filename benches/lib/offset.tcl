@@ -1,5 +1,3 @@
-# Helpers of the offset bench: deck assembly, ngspice runs, bisection and the nearer-code rule.
-
 namespace eval offset {}
 
 proc offset::read_file {path} {

@@ -1,11 +1,10 @@
-# Waveform arithmetic for the bench post-processors. Samples come from ngspice's wrdata with
-# wr_singlescale and wr_vecnames set, so the first line holds the vector names.
-
 namespace eval waves {
     namespace export read column crossings mean value_at settle_time max_in min_in
 }
 
 # READING
+# Records come from ngspice's wrdata with wr_singlescale and wr_vecnames set, so the first
+# line holds the vector names.
 proc waves::read {path} {
     if {![file readable $path]} {
         error "waves: no waveform file $path"

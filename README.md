@@ -29,7 +29,30 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `bash .ci/run` on a clean clone of commit 288b937, which ran
+`signoff run signoff/duiker_beam.toml`. Every figure is from the schematic with estimated wire
+loads, because no block is drawn yet. Rows that need the model, the logic bench or the flow are
+not built and stand on signoff/pending.
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Burst-on, BEN to within 10% of the high level (ns) | 1.34 | 1.53 | 1.19 | at most 4 (stretch 2) |
+| Burst-off, BEN to below 20 uA (ns) | 0.94 | 1.11 | 0.88 | at most 3 |
+| Rise, 20 to 80% (ns) | 0.14 | 0.13 | 0.15 | at most 1.5 |
+| Fall, 80 to 20% (ns) | 0.22 | 0.21 | 0.29 | at most 1.5 |
+| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.39 | | | at most 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | -0.37 / -1.35 | -0.15 / -1.15 | 0.36 / 0.36 | within 5 |
+| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | 0.38 / -0.43 | -0.18 / -0.51 | -0.42 / -0.42 | within 1 |
+| Burst power after calibration, against 4 mW (%) | -0.84 | -0.78 | 0.01 | within 5 |
+| TIA phase margin (deg) | 74.2 | 89.7 | 58.5 | at least 45 |
+| Bias start-up, supplies at 90% to all bias currents within 2% (us) | 3.19 | 3.86 | 2.59 | at most 10 |
+| Static error, 3 sigma of 30 samples (%) | -1.72 to 1.48 | | | within 4 |
+| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.14 to 0.21 | | | within 0.24 (project row) |
+
+The burst bench holds the modulation code at 40 (8.0 mA nominal). The output mirror gives 7.8 mA
+at tt, 7.4 mA at ss_cold and 8.0 mA at ff_hot there, from `signoff sim` runs of the burst bench on
+the same netlist (figure modulation_ma). The R3 delay run (`make r3`) moved the extinction ratio
+by 0.001 dB for 1 ns more delay in mon_ref's DATA path (doc/runs/r3_delay.txt).
 
 ## Signals
 
