@@ -1,11 +1,10 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
-set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set data [waves::read [file join $folder burst.dat]]
+set data [waves::bench_record burst.dat $argv]
 set t [waves::column $data time]
 set laser [waves::column $data v(ild)]
 set enable [waves::column $data v(ben)]
-set differential [lmap p [waves::column $data v(dp)] n [waves::column $data v(dn)] {expr {$p - $n}}]
+set differential [waves::difference $data v(dp) v(dn)]
 set supply [lmap a [waves::column $data ivdd] b [waves::column $data ivddio] {expr {$a + $b}}]
 
 # EDGES OF THE BURST

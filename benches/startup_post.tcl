@@ -1,7 +1,6 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
-set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set data [waves::read [file join $folder startup.dat]]
+set data [waves::bench_record startup.dat $argv]
 set t [waves::column $data time]
 set end [lindex $t end]
 

@@ -1,13 +1,12 @@
 source [file join [file dirname [info script]] lib measure.tcl]
 
-set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set data [waves::read [file join $folder system.dat]]
+set data [waves::bench_record system.dat $argv]
 set t [waves::column $data time]
 set light [waves::column $data v(po)]
 set clock [waves::column $data v(clk)]
 set calibrate [waves::column $data v(cal)]
 set enable [waves::column $data v(ben)]
-set differential [lmap p [waves::column $data v(dp)] n [waves::column $data v(dn)] {expr {$p - $n}}]
+set differential [waves::difference $data v(dp) v(dn)]
 set threshold [expr {0.5 * [waves::max_in $t $clock [lindex $t 0] [lindex $t end]]}]
 
 # MONITOR TARGET

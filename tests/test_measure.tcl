@@ -126,6 +126,20 @@ test read-small {a three-sample record keeps its names and values} -body {
     list [waves::column $data V(OUT)] [waves::column $data i(vdd)] [dict keys $data]
 } -result {{0 0.9 1.8} {1e-3 1e-3 2e-3} {time v(out) i(vdd)}}
 
+test record-folder {a bench record is read from the folder given} -body {
+    set data [waves::bench_record small.dat [list [file join [file dirname [info script]] cases]]]
+    waves::difference $data v(out) i(vdd)
+} -result {-0.001 0.899 1.798}
+
+test record-no-folder {no folder and no SIGNOFF_DIR is an error} -setup {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    waves::bench_record small.dat {}
+} -cleanup {
+    array set ::env $saved
+} -returnCodes error -match glob -result {*SIGNOFF_DIR*}
+
 # BAD INPUT
 test read-missing {a missing file is an error} -body {
     waves::read [file join [temporaryDirectory] no_such_file.dat]

@@ -54,6 +54,22 @@ proc waves::read {path} {
     return $data
 }
 
+# A bench's record in the run folder given on the command line, or in $SIGNOFF_DIR.
+proc waves::bench_record {name arguments} {
+    if {[llength $arguments]} {
+        set folder [lindex $arguments 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set folder $::env(SIGNOFF_DIR)
+    } else {
+        error "waves: no run folder given and SIGNOFF_DIR is not set"
+    }
+    return [read [file join $folder $name]]
+}
+
+proc waves::difference {data first second} {
+    return [lmap a [column $data $first] b [column $data $second] {expr {$a - $b}}]
+}
+
 proc waves::column {data name} {
     set key [string tolower $name]
     if {![dict exists $data $key]} {
