@@ -1,6 +1,12 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
+proc print_pending {} {
+    set channel [open [file join signoff pending] r]
+    puts "\nsignoff/pending:\n[read $channel]"
+    close $channel
+}
+
 proc fail {message} {
     puts stderr "test: $message"
     exit 1
@@ -69,11 +75,11 @@ foreach config [lsort [glob -nocomplain [file join signoff *.toml]]] {
         puts $line
         if {[string trim $line] ne ""} {set last $line}
     }
-    set status [catch {close $channel}]
+    # The verdict line decides, and signoff's exit code agrees with it.
+    catch {close $channel}
     lappend verdicts $config $last
     if {![regexp {^SIGNOFF (PASS|OPEN)} $last]} {
-        puts "\nsignoff/pending:"
-        puts [exec cat [file join signoff pending]]
+        print_pending
         fail "$config ended '$last'"
     }
 }
@@ -82,10 +88,7 @@ if {![llength $verdicts]} {
 }
 
 # PENDING
-puts "\nsignoff/pending:"
-set channel [open [file join signoff pending] r]
-puts [read $channel]
-close $channel
+print_pending
 foreach {config verdict} $verdicts {
     puts "$config: $verdict"
 }
