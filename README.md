@@ -29,7 +29,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit 288b937, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit d9f6aec, which ran
 `signoff run signoff/duiker_beam.toml`. Every figure is from the schematic with estimated wire
 loads, because no block is drawn yet. Rows that need the model, the logic bench or the flow are
 not built and stand on signoff/pending.
@@ -49,9 +49,8 @@ not built and stand on signoff/pending.
 | Static error, 3 sigma of 30 samples (%) | -1.72 to 1.48 | | | within 4 |
 | Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.14 to 0.21 | | | within 0.24 (project row) |
 
-The burst bench holds the modulation code at 40 (8.0 mA nominal). The output mirror gives 7.8 mA
-at tt, 7.4 mA at ss_cold and 8.0 mA at ff_hot there, from `signoff sim` runs of the burst bench on
-the same netlist (figure modulation_ma). The R3 delay run (`make r3`) moved the extinction ratio
+The burst bench holds the modulation code at 40 (8.0 mA nominal). In the same run the output
+mirror gave 7.83 mA at tt, 7.49 mA at ss_cold and 7.97 mA at ff_hot there (figure modulation_ma). The R3 delay run (`make r3`) moved the extinction ratio
 by 0.001 dB for 1 ns more delay in mon_ref's DATA path (doc/runs/r3_delay.txt).
 
 ## Signals
