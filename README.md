@@ -50,8 +50,9 @@ not built and stand on signoff/pending.
 | Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.14 to 0.21 | | | within 0.24 (project row) |
 
 The burst bench holds the modulation code at 40 (8.0 mA nominal). In the same run the output
-mirror gave 7.83 mA at tt, 7.49 mA at ss_cold and 7.97 mA at ff_hot there (figure modulation_ma). The R3 delay run (`make r3`) moved the extinction ratio
-by 0.001 dB for 1 ns more delay in mon_ref's DATA path (doc/runs/r3_delay.txt).
+mirror gave 7.83 mA at tt, 7.49 mA at ss_cold and 7.97 mA at ff_hot there (figure
+modulation_ma). The R3 delay run (`make r3`) moved the extinction ratio by 0.001 dB for 1 ns more
+delay in mon_ref's DATA path (doc/runs/r3_delay.txt).
 
 ## Signals
 
