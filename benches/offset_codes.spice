@@ -20,7 +20,7 @@ vb5 B5 0 0
 xdac_bias VDD 0 IDACB B0 B1 B2 B3 B4 B5 IBIAS dac6 unit=1
 vbon BON 0 {vdd}
 vboff BOFF 0 0
-xbias_stage 0 IBIAS BON BOFF VCASN OUTS OUTB bias_stage
+xbias_stage VDD 0 IBIAS BON BOFF VCASN OUTS OUTB bias_stage
 vout OUTS OUT 0
 xlaser VLD OUT MON VDD 0 ILD PO vcsel
 xdump OUTB VLD dump

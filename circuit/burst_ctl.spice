@@ -3,35 +3,35 @@
 * INPUT BUFFER
 Xin1n BENB BEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on BEN
 Xin1p BENB BEN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-Xin2n BENI BENB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the level shifter and the steering chains
-Xin2p BENI BENB VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+Xin2n BENI BENB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ drives the level shifter and the steering chains
+Xin2p BENI BENB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * MOD STEERING DRIVERS
 * Every driver rises fast and falls slowly, and BOFFM has one stage more than BONM. One device of
 * each steering pair is then always on, so the tail drain never collapses and the mirror gate
 * sees no kick at either burst edge.
-Xonm1n ONM1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed, BONM falls late
-Xonm1p ONM1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xonm2n BONM ONM1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ skewed, 0.35 pF of steering gate
-Xonm2p BONM ONM1 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xoffm1n OFFM1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ skewed, BOFFM rises early
-Xoffm1p OFFM1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xoffm2n OFFM2 OFFM1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 4 toward BOFFM
-Xoffm2p OFFM2 OFFM1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xoffm3n BOFFM OFFM2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ skewed, 0.15 pF of steering gate
-Xoffm3p BOFFM OFFM2 VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xonm1n ONM1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ skewed, BONM falls late
+Xonm1p ONM1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xonm2n BONM ONM1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ skewed, 0.65 pF of steering gate
+Xonm2p BONM ONM1 VDD VDD sky130_fd_pr__pfet_01v8 w=46 l=0.15 nf=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
+Xoffm1n OFFM1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ skewed, BOFFM rises early
+Xoffm1p OFFM1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xoffm2n OFFM2 OFFM1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 4 toward BOFFM
+Xoffm2p OFFM2 OFFM1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xoffm3n BOFFM OFFM2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ skewed, 0.3 pF of steering gate
+Xoffm3p BOFFM OFFM2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * BIAS STEERING DRIVERS
-Xonb1n ONB1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ skewed, BONB falls late
-Xonb1p ONB1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xonb2n BONB ONB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ skewed, 0.1 pF of steering gate
-Xonb2p BONB ONB1 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xoffb1n OFFB1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ skewed, BOFFB rises early
-Xoffb1p OFFB1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xoffb2n OFFB2 OFFB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 4 toward BOFFB
-Xoffb2p OFFB2 OFFB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xoffb3n BOFFB OFFB2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ skewed, 0.1 pF of steering gate
-Xoffb3p BOFFB OFFB2 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xonb1n ONB1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed, BONB falls late
+Xonb1p ONB1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xonb2n BONB ONB1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed, 0.2 pF of steering gate
+Xonb2p BONB ONB1 VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xoffb1n OFFB1 BENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ skewed, BOFFB rises early
+Xoffb1p OFFB1 BENI VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xoffb2n OFFB2 OFFB1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 4 toward BOFFB
+Xoffb2p OFFB2 OFFB1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xoffb3n BOFFB OFFB2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ skewed, 0.2 pF of steering gate
+Xoffb3p BOFFB OFFB2 VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * LEVEL SHIFTER TO VDDIO
 * The clamp releases on the fast pull-down of LSB followed by one VDDIO inverter. The pull-downs

@@ -8,8 +8,8 @@ xdac_mod VDD VSS IDACM MC0 MC1 MC2 MC3 MC4 MC5 IMOD dac6 unit=2
 * DATA AND BURST PATH
 xpredriver VDD VSS DP DN TXCAL CALSEL IPRE D DB DATA predriver
 xburst_ctl VDD VSS VDDIO BEN BONM BOFFM BONB BOFFB CLAMPG burst_ctl
-xmod_stage VSS VDDIO IMOD D DB BONM BOFFM CLAMPG VCASN OUT OUTB mod_stage
-xbias_stage VSS IBIAS BONB BOFFB VCASN OUT OUTB bias_stage
+xmod_stage VDD VSS VDDIO IMOD D DB BONM BOFFM CLAMPG VCASN OUT OUTB mod_stage
+xbias_stage VDD VSS IBIAS BONB BOFFB VCASN OUT OUTB bias_stage
 
 * MONITOR LOOP FRONT END
 xmon_ref VDD VSS MON DATA IREF mon_ref

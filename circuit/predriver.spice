@@ -44,20 +44,20 @@ Xmuxbtp MB CALSELB TXCAL VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=
 * TAPER TO D
 * The last stage has a strong PMOS and a weak NMOS, so D and DB cross near 1.2 V and the
 * switch pair never turns fully off at a data edge.
-Xda1n DA1 MA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout near 4
-Xda1p DA1 MA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xda2n DA2 DA1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout near 4
-Xda2p DA2 DA1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xda3n D DA2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ skewed, 0.15 pF of switch gate
-Xda3p D DA2 VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+Xda1n DA1 MA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout near 4
+Xda1p DA1 MA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xda2n DA2 DA1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ fanout near 4
+Xda2p DA2 DA1 VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=1 ad=5.075 as=5.075 pd=35.58 ps=35.58
+Xda3n D DA2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ skewed, 0.4 pF of switch gate
+Xda3p D DA2 VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.15 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * TAPER TO DB
-Xdb1n DB1 MB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches da1
-Xdb1p DB1 MB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdb2n DB2 DB1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches da2
-Xdb2p DB2 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-Xdb3n DB DB2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches da3
-Xdb3p DB DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=22 l=0.15 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+Xdb1n DB1 MB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches da1
+Xdb1p DB1 MB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdb2n DB2 DB1 VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ matches da2
+Xdb2p DB2 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=17.5 l=0.15 nf=1 ad=5.075 as=5.075 pd=35.58 ps=35.58
+Xdb3n DB DB2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches da3
+Xdb3p DB DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=55 l=0.15 nf=1 ad=15.95 as=15.95 pd=110.58 ps=110.58
 
 * DATA COPY
 * DATA taps DA1 and the same load hangs on DB1, to keep the two chains equal.
