@@ -1,0 +1,112 @@
+duiker-beam DAC and output stage DC bench
+
+* SUPPLIES
+vvdd VDD 0 {vdd}
+vvddio VDDIO 0 {vddio}
+vvref VREFSUP 0 {vdd}
+iiref VREFSUP IREF 10u
+
+* DATA HIGH FROM 50 OHM, BEN HIGH
+vdp DPS 0 1.0
+vdn DNS 0 0.6
+rdp DPS DP 50
+rdn DNS DN 50
+vben BENS 0 {vdd}
+rben BENS BEN 50
+
+* CALIBRATION INPUTS IDLE, MONITOR AT ITS LOCKED MEAN
+rclk CLK 0 50
+rtxcal TXCAL 0 1k
+rcalsel CALSEL 0 1k
+rermode ERMODE 0 1k
+rintrst INTRST 0 1k
+rhold HOLD 0 1k
+ipd VDD MON 100u
+
+* CODE BITS THROUGH 1 KOHM
+* Each code is a voltage (one volt a step) that the bit sources decode, so one DC sweep walks
+* every code of a DAC.
+vbcode BCODE 0 0
+vmcode MCODE 0 0
+.func bit(code, k) {floor(code/pow(2, k) + 1e-3) - 2*floor(code/pow(2, k + 1) + 1e-3)}
+bb0 NB0 0 V = v(VDD)*bit(v(BCODE), 0)
+bb1 NB1 0 V = v(VDD)*bit(v(BCODE), 1)
+bb2 NB2 0 V = v(VDD)*bit(v(BCODE), 2)
+bb3 NB3 0 V = v(VDD)*bit(v(BCODE), 3)
+bb4 NB4 0 V = v(VDD)*bit(v(BCODE), 4)
+bb5 NB5 0 V = v(VDD)*bit(v(BCODE), 5)
+bm0 NM0 0 V = v(VDD)*bit(v(MCODE), 0)
+bm1 NM1 0 V = v(VDD)*bit(v(MCODE), 1)
+bm2 NM2 0 V = v(VDD)*bit(v(MCODE), 2)
+bm3 NM3 0 V = v(VDD)*bit(v(MCODE), 3)
+bm4 NM4 0 V = v(VDD)*bit(v(MCODE), 4)
+bm5 NM5 0 V = v(VDD)*bit(v(MCODE), 5)
+rb0 NB0 BC0 1k
+rb1 NB1 BC1 1k
+rb2 NB2 BC2 1k
+rb3 NB3 BC3 1k
+rb4 NB4 BC4 1k
+rb5 NB5 BC5 1k
+rm0 NM0 MC0 1k
+rm1 NM1 MC1 1k
+rm2 NM2 MC2 1k
+rm3 NM3 MC3 1k
+rm4 NM4 MC4 1k
+rm5 NM5 MC5 1k
+
+* DUT, OUT AND OUTB FORCED
+.include circuit/duiker_beam.spice
+xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP duiker_beam
+ccmp CMP 0 5f
+vout OUT 0 1.5
+voutb OUTB 0 1.5
+
+.control
+set num_threads=1
+
+* BIAS DAC, ENDS AND MID-SCALE CARRY
+dc vbcode 0 63 63
+let iout = -i(vout)
+meas dc bias_zero find iout at=0
+meas dc bias_full find iout at=63
+let bias_fs_ma = 1e3*bias_full
+print bias_fs_ma
+let bias_lsb = (bias_full - bias_zero)/63
+set bias_lsb = "$&bias_lsb"
+dc vbcode 31 32 1
+let iout = -i(vout)
+meas dc bias_31 find iout at=31
+meas dc bias_32 find iout at=32
+let bias_carry_lsb = (bias_32 - bias_31)/$bias_lsb
+print bias_carry_lsb
+
+* MODULATION DAC, ENDS AND MID-SCALE CARRY
+alter vbcode dc=0
+dc vmcode 0 63 63
+let iout = -i(vout)
+meas dc mod_zero find iout at=0
+meas dc mod_full find iout at=63
+let mod_fs_ma = 1e3*mod_full
+print mod_fs_ma
+let mod_lsb = (mod_full - mod_zero)/63
+set mod_lsb = "$&mod_lsb"
+dc vmcode 31 32 1
+let iout = -i(vout)
+meas dc mod_31 find iout at=31
+meas dc mod_32 find iout at=32
+let mod_carry_lsb = (mod_32 - mod_31)/$mod_lsb
+print mod_carry_lsb
+
+* BOTH AT FULL SCALE, OUT AT 0.8 V AND 1.5 V
+alter vbcode dc=63
+alter vmcode dc=63
+dc vout 0.8 1.5 0.7
+let iout = -i(vout)
+meas dc full_low find iout at=0.8
+meas dc full_high find iout at=1.5
+let full_ma = 1e3*full_high
+let compliance_pct = 100*full_low/full_high
+print full_ma compliance_pct
+.endc
+.end
