@@ -3,11 +3,11 @@
 Xref IREFP IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=3.19 as=3.19 pd=14.19 ps=14.19 $ ten unit fingers at 10 uA, about 0.3 V overdrive
 
 * BINARY-WEIGHTED SOURCES AND STEERING
-* Every source is built of the same 4 um finger as the reference, because narrower
-* devices carry visibly more current per um and broke monotonicity. Off bits dump to
+* Every source is built of the same 2 um by 4 um finger as the reference, because fingers of
+* other widths carry visibly different current per um and broke monotonicity. Off bits dump to
 * VSS, so no source ever collapses. The low-VT switches keep the source drains near
 * 0.9 V, because a standard PMOS with its gate at VSS would need about 1.2 V there.
-Xsrc0 S0 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,1*unit)} l=4 nf={min(16,1*unit)} m={max(1,1*unit/16)} ad={0.29*(min(16,1*unit)+1)} as={0.29*(min(16,1*unit)+1)} pd={1.29*(min(16,1*unit)+1)} ps={1.29*(min(16,1*unit)+1)} $ one 1 uA finger per unit, 2 um by 4 um, so 0.3 V of overdrive halves the current mismatch of the 4 um by 2 um finger
+Xsrc0 S0 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,1*unit)} l=4 nf={min(16,1*unit)} m={max(1,1*unit/16)} ad={0.29*(min(16,1*unit)+1)} as={0.29*(min(16,1*unit)+1)} pd={1.29*(min(16,1*unit)+1)} ps={1.29*(min(16,1*unit)+1)} $ one 1 uA finger per unit, long, so 0.3 V of overdrive keeps the carry step within 0.5 LSB
 Xon0 IOUT B0N S0 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,0.5*unit)} l=0.35 ad={0.29*max(0.42,0.5*unit)} as={0.29*max(0.42,0.5*unit)} pd={2*max(0.42,0.5*unit)+0.58} ps={2*max(0.42,0.5*unit)+0.58} $ minimum length of the low-VT PMOS
 Xoff0 VSS B0 S0 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,0.5*unit)} l=0.35 ad={0.29*max(0.42,0.5*unit)} as={0.29*max(0.42,0.5*unit)} pd={2*max(0.42,0.5*unit)+0.58} ps={2*max(0.42,0.5*unit)+0.58}
 Xsrc1 S1 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,2*unit)} l=4 nf={min(16,2*unit)} m={max(1,2*unit/16)} ad={0.29*(min(16,2*unit)+1)} as={0.29*(min(16,2*unit)+1)} pd={1.29*(min(16,2*unit)+1)} ps={1.29*(min(16,2*unit)+1)} $ weight 2
