@@ -1,17 +1,20 @@
-.PHONY: all build system test r3 clean
+.PHONY: all build layout system test r3 clean
 
 all: system
 
 build:
 	tclsh scripts/build_rtl.tcl
 
-system: build
+layout:
+	tclsh scripts/layout.tcl
+
+system: build layout
 	tclsh scripts/bench.tcl system tt code_offset=8
 
-test: build
+test: build layout
 	tclsh scripts/test.tcl
 
-r3: build
+r3: build layout
 	tclsh scripts/r3_delay.tcl
 
 clean:

@@ -7,6 +7,11 @@ duiker-beam burst bench
 .param tbit=5n tedge=200p tben=50n tburst=200n
 .param vcm=0.8 vswing=0.2
 
+* LASER
+* 8.0 mA of modulation on a new laser. A corner's own parameters override these, so a corner
+* can take the aged laser at its lock point (burst_mod_code = -1).
+.param aging=0 burst_mod_code=40
+
 * SUPPLIES
 vvdd VDD 0 {vdd}
 vvddio VDDIO 0 {vddio}
@@ -32,9 +37,9 @@ rermode ERMODE 0 1k
 rintrst INTRST 0 1k
 rhold HOLD 0 1k
 
-* CODES: 8.0 mA OF MODULATION, BIAS AT THE LOCK POINT
+* CODES, BIAS AT THE LOCK POINT
 .include benches/lock_codes.spice
-xcodes VDD 0 BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 lock_codes mod_fixed=40
+xcodes VDD 0 BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 lock_codes mod_fixed={burst_mod_code} aging={aging}
 
 * DUT
 .include circuit/duiker_beam.spice
@@ -44,7 +49,7 @@ ccmp CMP 0 5f
 
 * LASER AND DUMP
 .include benches/vcsel.spice
-xlaser VLD OUT MON VDD 0 ILD PO vcsel
+xlaser VLD OUT MON VDD 0 ILD PO vcsel aging={aging}
 xdump OUTB VLD dump
 
 .control

@@ -10,6 +10,7 @@ duiker-beam system bench
 .param trst=90n tcal=190n tcal_end={190n+64*40n} tclk_stop={190n+64*40n+25n}
 .param tben_off={190n+64*40n+40n} tdata=2800n tben_on=2850n tstop=3100n
 .param vcm=0.8 vswing=0.2
+.param aging=0
 
 * SUPPLIES
 vvdd VDD 0 {vdd}
@@ -42,7 +43,7 @@ rcal CALS CAL 50
 
 * INITIAL CODES, code_offset FROM THE LOCK POINT
 .include benches/lock_codes.spice
-xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={code_offset}
+xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={code_offset} aging={aging}
 
 * SEQUENCER
 .include benches/sequencer.spice
@@ -56,7 +57,7 @@ xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
 
 * LASER AND DUMP
 .include benches/vcsel.spice
-xlaser VLD OUT MON VDD 0 ILD PO vcsel
+xlaser VLD OUT MON VDD 0 ILD PO vcsel aging={aging}
 xdump OUTB VLD dump
 
 .control

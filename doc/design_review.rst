@@ -1,8 +1,12 @@
 Design review
 =============
 
-The plan was reviewed by hand before any circuit was drawn, and again later by a second reading
-of the plan and the specification. Each finding below was shown with a concrete failing case.
+The plan was checked against the specification and the locked limits before any circuit was
+drawn, by working concrete cases through it with first-order calculations (headroom, range,
+stability and start-up at the worst corner, the sequencer's sequences, the CPU time of the longest
+run). Nothing was simulated at that stage. A second reading of the plan and the specification
+followed, and a third table covers a reading of the first cut with its simulation results. Each
+finding below was shown with a concrete failing case.
 The fixes are built into the first cut. The last column names the run or test that covers each
 finding today; a finding whose check is not built yet says so and stands on signoff/pending.
 

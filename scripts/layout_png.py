@@ -1,0 +1,44 @@
+# Renders each built layout to a small PNG for the README and the datasheet.
+# Run as: klayout -zz -r scripts/layout_png.py -rd cells="mod_stage bias_stage"
+import os
+import sys
+
+import pya
+
+root = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+layer_props = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+# LAYERS SHOWN
+# Diffusion, poly, local interconnect, metals 1 to 4 and the MIM plate, so the floorplan
+# reads at a few hundred pixels.
+shown = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (64, 20)}
+
+failed = False
+for cell in cells.split():
+    gds = os.path.join(root, "build", "gds", cell + ".gds")
+    png = os.path.join(root, "doc", cell + "_layout.png")
+    if not os.path.isfile(gds):
+        print("layout_png: no %s" % gds, file=sys.stderr)
+        failed = True
+        continue
+    view = pya.LayoutView()
+    view.load_layout(gds, 0)
+    view.load_layer_props(layer_props)
+    view.max_hier()
+    iterator = view.begin_layers()
+    while not iterator.at_end():
+        props = iterator.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown
+        view.set_layer_properties(iterator, props)
+        iterator.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = max(200, min(900, int(700 * box.height() / box.width())))
+    view.save_image(png, 700, height)
+    print("layout_png: wrote %s (%d bytes)" % (png, os.path.getsize(png)))
+
+if failed:
+    sys.exit(1)
