@@ -36,8 +36,11 @@ for cell in cells.split():
     view.set_config("text-visible", "false")
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
-    height = max(200, min(900, int(700 * box.height() / box.width())))
-    view.save_image(png, 700, height)
+    if box.width() >= box.height():
+        width, height = 1200, max(240, int(1200 * box.height() / box.width()))
+    else:
+        width, height = max(240, int(900 * box.width() / box.height())), 900
+    view.save_image(png, width, height)
     print("layout_png: wrote %s (%d bytes)" % (png, os.path.getsize(png)))
 
 if failed:
