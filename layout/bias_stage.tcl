@@ -372,5 +372,19 @@ pin OUT m4 -7.8 [expr {$top - 0.3}]
 pin OUTB m4 7.8 [expr {$top - 0.3}]
 
 select top cell
+# INTERNAL NET NAMES
+# Labels on the inner nets carry their names into the extracted netlist, where the benches
+# probe them.
+proc net {name layer x y} {
+    global axis
+    box values [um [expr {$axis + $x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$axis + $x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name center $layer
+}
+net T m3 -2.3 9.0
+net SO m3 -4.5 18.0
+net SB m3 4.5 18.0
+net XD m3 0.8 9.0
+net XS m3 0.8 18.0
+
 gds write bias_stage.gds
 quit -noprompt

@@ -572,5 +572,20 @@ pin VCASN 10 m4 -54.4 [expr {$top - 1.0}] -52.0 $top
 pin OUT 11 m3 -45.5 [expr {$top - 1.0}] -0.3 $top
 pin OUTB 12 m3 0.3 [expr {$top - 1.0}] 50.4 $top
 
+# INTERNAL NET NAMES
+# Labels on the inner nets carry their names into the extracted netlist, where the benches
+# probe them.
+proc net {name layer x y} {
+    area [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+}
+net T m2 0 35.8
+net S m2 -20 40
+net SB m2 0 39.6
+net SO m2 -25 51.8
+net XD m1 -2.08 23.5
+net XR m1 -1.0 23.5
+net XS m1 0.3 23.5
+
 gds write mod_stage.gds
 quit -noprompt

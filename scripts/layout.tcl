@@ -17,7 +17,8 @@ if {![file readable $rcfile]} {
     fail "cannot read $rcfile"
 }
 set gds_dir [file join $root build gds]
-file mkdir $gds_dir
+set pex_dir [file join $root build pex]
+file mkdir $gds_dir $pex_dir
 
 # Magic writes each generated device as a subcell beside the top cell, so every block is drawn
 # in its own folder under build/layout.
@@ -40,4 +41,19 @@ foreach cell $cells {
     }
     file copy -force [file join $work $cell.gds] $gds
     puts "layout: wrote $gds"
+
+    # EXTRACTION, ONE INSTANCE A DEVICE
+    set pex [file join $pex_dir $cell.spice]
+    file delete -force $pex
+    set log [file join $work extract.log]
+    catch {
+        exec sh -c "cd [list $work] && CELL=[list $cell] magic -dnull -noconsole -rcfile [list $rcfile] [list [file join $root layout extract.tcl]] </dev/null" >$log 2>@1
+    }
+    if {![file exists [file join $work $cell.pex.spice]]} {
+        fail "$cell: Magic wrote no extracted netlist (see $log)"
+    }
+    if {[catch {exec tclsh [file join $root scripts merge_fingers.tcl] [file join $work $cell.pex.spice] $pex} message]} {
+        fail "$cell: merging the fingers failed: $message"
+    }
+    puts "layout: wrote $pex"
 }
