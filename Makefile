@@ -1,4 +1,4 @@
-.PHONY: all build layout system test r3 clean
+.PHONY: all build layout layout-png system test r3 crossed clean
 
 all: system
 
@@ -8,6 +8,10 @@ build:
 layout:
 	tclsh scripts/layout.tcl
 
+# KLayout runs Python only, so the renderer is the one script of the flow that is not Tcl.
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py -rd cells="mod_stage bias_stage"
+
 system: build layout
 	tclsh scripts/bench.tcl system tt code_offset=8
 
@@ -16,6 +20,9 @@ test: build layout
 
 r3: build layout
 	tclsh scripts/r3_delay.tcl
+
+crossed: build layout
+	tclsh scripts/crossed.tcl
 
 clean:
 	rm -rf build

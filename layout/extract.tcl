@@ -1,5 +1,3 @@
-# Capacitance-only extraction of one built GDS, finger by finger. The cell name comes from CELL.
-# Magic's own merge is not used, because it sums ad and as of unequal fingers and still sets M.
 crashbackups stop
 drc off
 set cell $::env(CELL)
@@ -15,6 +13,9 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
+# Magic's own merge gives all M copies the ad and as of one finger, which is 100 times too much
+# where that finger carries a shared diffusion's whole area, so scripts/merge_fingers.tcl merges
+# the fingers afterwards.
 ext2spice merge none
 ext2spice -o $cell.pex.spice
 quit -noprompt

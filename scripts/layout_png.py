@@ -1,5 +1,3 @@
-# Renders each built layout to a small PNG for the README and the datasheet.
-# Run as: klayout -zz -r scripts/layout_png.py -rd cells="mod_stage bias_stage"
 import os
 import sys
 

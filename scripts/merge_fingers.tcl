@@ -1,9 +1,3 @@
-# Merges the parallel fingers of Magic's extracted netlist into one instance each, so that a
-# 100-finger array simulates as one device. Devices merge only when model, terminals in the
-# same order, w and l all agree. The merged instance takes m = the finger count and the mean
-# of ad, as, pd and ps, so the junction totals stay those of the layout.
-# Usage: tclsh scripts/merge_fingers.tcl IN.spice OUT.spice
-
 namespace eval merge {}
 
 # A SPICE number, with its scale suffix (1.709k, 0.5u).
@@ -18,7 +12,10 @@ proc merge::number {text} {
     return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
 }
 
-# Returns the merged text of one netlist.
+# PARALLEL FINGERS
+# Devices merge only when model, terminals in the same order, w and l all agree. The merged
+# instance takes m = the finger count and the mean of ad, as, pd and ps, because Magic puts the
+# whole area of a shared diffusion on one finger and none on the others.
 proc merge::netlist {text} {
     set order {}
     set groups [dict create]
