@@ -7,8 +7,9 @@ stability and start-up at the worst corner, the sequencer's sequences, the CPU t
 run). Nothing was simulated at that stage. A second reading of the plan and the specification
 followed, and a third table covers a reading of the first cut with its simulation results. Each
 finding below was shown with a concrete failing case.
-The fixes are built into the first cut. The last column names the run or test that covers each
-finding today; a finding whose check is not built yet says so and stands on signoff/pending.
+The fixes of the first two tables are built into the first cut, and those of the third into the
+drawn output stages. The last column names the run or test that covers each finding today; a
+finding whose check is not built yet says so and stands on signoff/pending.
 
 First review
 ------------
@@ -151,3 +152,82 @@ Second review
        error. The offset bench also finds the extinction-ratio flip point of every mismatch
        sample, with the mean held at that sample's own power flip point.
      - offset bench over 30 samples (er_offset_db, row offset_er of the project's configuration)
+
+First-cut review
+----------------
+
+The first cut was read against the specification with its simulation results, and its short
+benches were run at four crossings of the specification's ranges (doc/runs/crossed.txt). X1 to
+X3 come from those crossed runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - With both codes at 63, BEN high, data high and OUT at 1.5 V, OUT sank 15.28 mA at tt,
+       14.58 mA at ss_cold and 15.54 mA at ff_hot against 15.75 mA, and code 40 gave 7.49 mA of
+       modulation at ss_cold. The DACs were within 0.5%. The output mirrors' diodes sat under a
+       narrow one-device replica, 15 to 42 mV above their tails, whose L = 0.2 um devices work
+       near the edge of saturation.
+     - serious
+     - The tail and every device on the on-state path are arrays of whole fingers of a replica
+       stack under the diode, with the replica gates at VDD, the driven level. The steering and
+       switch devices are about twice as wide (doc/notes/output-mirror-ratio.md).
+     - rows dac_bias_full_scale and dac_mod_full_scale (within 3%) at every corner and crossed
+       corner, burst_modulation (code 40 within 3% of 8.0 mA) at every corner
+   * - D2
+     - The specification's 0.8 V compliance had no row. A DC sweep at full scale gave 0.6 to
+       1.3% less current at 0.8 V than at 1.5 V, and the drawn stages could move it.
+     - serious
+     - No design change was needed. Rows were added on the whole output and on each drawn block.
+     - row compliance (dac bench) at every corner and crossed corner; the compliance row of
+       signoff/mod_stage.toml and signoff/bias_stage.toml on the extracted blocks
+   * - D3
+     - The monitor TIA's closed-loop bandwidth was 26.2 MHz at tt, 21.3 MHz at ss_cold and
+       32.5 MHz at ff_hot against 30 MHz, which leaves a settling residue in the 20 ns window of
+       the extinction-ratio measurement.
+     - serious
+     - @D3FIX@
+     - row tia_bandwidth (at least 30 MHz) at every corner and crossed corner; the tia bench
+       prints the phase margin with 4 pF of photodiode for review
+   * - D4
+     - This document said that the plan was reviewed by hand, which describes a person rather
+       than what was checked.
+     - minor
+     - The introduction now says what was read and checked.
+     - not applicable
+   * - D5
+     - The new carry-step rows failed on the first run of 30 mismatch samples: 0.47 LSB (bias)
+       and 1.55 LSB (modulation) against 0.5 to 1.5 LSB, with a sigma of 0.24 LSB.
+     - serious
+     - Each DAC unit is a 2 um by 4 um finger at 0.3 V of overdrive, which halves its current
+       mismatch for the same gate area (doc/notes/dac6-carry-mismatch.md).
+     - rows dac_bias_carry and dac_mod_carry over 30 samples, every sample
+   * - X1
+     - At ss, 85 C, 1.62 V with the aged laser at its lock point, the 100 um switch dropped
+       0.26 V, the mod tail drain fell to 0.12 V and both full-scale rows missed at three of the
+       four crossed corners (14.76 to 14.86 mA).
+     - serious
+     - The D1 fix. The mod tail drain now sits at 0.33 V there.
+     - the crossed configuration (dac, burst, startup and tia rows at four crossed corners)
+   * - X2
+     - The TIA gave 19.6 MHz at ff_hot_lowv (fast devices, slow passives, 1.62 V) and 25.2 MHz
+       at ss_hot.
+     - serious
+     - The D3 fix.
+     - row tia_bandwidth of the crossed configuration
+   * - X3
+     - The whole circuit at ss_hot from codes 8 LSB low locked 6.7% low in mean power and
+       2.08 dB high in extinction ratio, with the starved output stage of X1. The trades left
+       the mean light low, and the final trim, which reaches 7 LSB, ran out at bias code 43.
+     - serious
+     - The D1 fix. From the same start the schematic then locked 1.6% low and 0.32 dB low.
+     - ``make crossed`` (system bench at ss_hot from both code offsets, recorded in
+       doc/runs/crossed.txt); too long for CI
+
