@@ -6,6 +6,7 @@ tia loop gain and closed-loop bandwidth
 * The integrator is held in reset, so its outputs stay balanced and its pair loads TOUT as in operation.
 
 * Every copy has its own bias_gen, so all three sit at the same operating point.
+* The TIA of copy a takes VDD through its own zero-volt source, which gives the block's supply current.
 
 * SUPPLIES
 vdd VDD 0 {vdd}
@@ -20,7 +21,8 @@ vipre_a ipre_a 0 0.7
 ipd_a VDD mon_a dc 181.8u ac 0
 cpd_a mon_a 0 2p
 xref_a VDD 0 mon_a VDD iref_a mon_ref
-xtia_a VDD 0 mon_a vcm_a itia_a tout_a tia
+vsupply_a VDD vdd_tia_a 0
+xtia_a vdd_tia_a 0 mon_a vcm_a itia_a tout_a tia
 xswap_a VDD 0 tout_a vcm_a VDD VDD gp_a gn_a swap
 xint_a VDD 0 gp_a gn_a VDD 0 0 VDD iint_a op_a on_a integrator
 
@@ -57,9 +59,15 @@ xint_c VDD 0 gp_c gn_c VDD 0 0 VDD iint_c op_c on_c integrator
 
 .control
 set num_threads=1
-save tout_a vmon_b#branch vmon_c#branch
-ac dec 40 1k 3g
+save tout_a vmon_b#branch vmon_c#branch vsupply_a#branch
 
+* SUPPLY CURRENT
+op
+let supply_ua = i(vsupply_a)*1e6
+print supply_ua
+
+* LOOP GAIN
+ac dec 40 1k 3g
 let loop_gain = i(vmon_b)/i(vmon_c) - 1
 let loop_mag = mag(loop_gain)
 let loop_phase = 180/pi*cph(loop_gain)
@@ -68,6 +76,7 @@ meas ac phase_unity find loop_phase at=f_unity
 let phase_margin_deg = 180 + phase_unity
 print phase_margin_deg
 
+* CLOSED LOOP
 alter vmon_b acmag=0
 alter vmon_c acmag=0
 alter ipd_a acmag=1
@@ -78,7 +87,23 @@ let z_norm = z_tout/z_low
 meas ac f_3db when z_norm=0.7071 fall=1
 let bandwidth_mhz = f_3db/1e6
 let transimpedance_kohm = z_low/1e3
-
 print bandwidth_mhz transimpedance_kohm
+
+* LOOP GAIN, 4 PF PHOTODIODE
+* A 4 pF photodiode leaves the least margin. The figure is printed for review and gates nothing.
+alter cpd_a capacitance=4p
+alter cpd_b capacitance=4p
+alter cpd_c capacitance=4p
+alter ipd_a acmag=0
+alter vmon_b acmag=1
+alter vmon_c acmag=1
+ac dec 40 1k 3g
+let loop_gain_4pd = i(vmon_b)/i(vmon_c) - 1
+let loop_mag_4pd = mag(loop_gain_4pd)
+let loop_phase_4pd = 180/pi*cph(loop_gain_4pd)
+meas ac f_unity_4pd when loop_mag_4pd=1 fall=1
+meas ac phase_unity_4pd find loop_phase_4pd at=f_unity_4pd
+let phase_margin_4pd_deg = 180 + phase_unity_4pd
+print phase_margin_4pd_deg
 .endc
 .end

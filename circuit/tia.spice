@@ -29,26 +29,30 @@ Xsink17 TOUT ITIA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 p
 Xsink18 TOUT ITIA VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ sink unit
 
 * INPUT PAIR
-Xinm d1 MON tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 80 um2 for offset, lvt for the tail at ss_cold
-Xinp o1 VCM tail VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 $ 80 um2 for offset, lvt for the tail at ss_cold
-Xldm d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ long for offset against the pair, mirror pole near 100 MHz
-Xldp o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ long for offset against the pair, mirror pole near 100 MHz
+Xinm d1 MON tail VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1 $ 80 um2 for offset, wide and short for gm near weak inversion
+Xinp o1 VCM tail VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 m=1 $ 80 um2 for offset, lvt for the tail at ss_cold
+Xldm d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1.33 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 $ 32 um2 for offset, Vsg matches the output units so o1 sits at d1
+Xldp o1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1.33 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 $ 32 um2 for offset, short for gm at the mirror pole
 
 * OUTPUT STAGE
-Xout1 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ W/L of one load device, 30 uA each, short for gm at a small Miller-node capacitance
-Xout2 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ output unit
-Xout3 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ output unit
-Xout4 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ output unit
-Xout5 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ output unit
-Xout6 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ output unit
+Xout1 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ 30 uA each, 1.2 mS in six units puts the output pole well above the crossover
+Xout2 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ output unit
+Xout3 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ output unit
+Xout4 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ output unit
+Xout5 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ output unit
+Xout6 TOUT o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ output unit
 
 * COMPENSATION
-Xrz o1 cz VSS sky130_fd_pr__res_high_po w=1.41 l=33 $ 7.8 kohm, zero in the left half plane near the crossover
-Xcc cz TOUT sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.88 pF Miller capacitor
+* The Rz-Cc zero is placed on the input pole of R_F with the photodiode and the pair (near 12 MHz),
+* so the loop gain falls at a single pole through the crossover. Rz is the same poly as R_F, so the
+* zero follows that pole over the resistor corners.
+Xrz o1 cz VSS sky130_fd_pr__res_high_po w=1.41 l=46 $ 10.9 kohm, zero near 12 MHz with Cc
+Xcc cz TOUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.37 pF Miller capacitor, gain-bandwidth near 70 MHz
 
 * FEEDBACK
+* The closed-loop bandwidth comes from the loop crossover, not from R_F C_F (near 130 MHz).
 Xrf TOUT MON VSS sky130_fd_pr__res_high_po w=1.41 l=20.5 $ 5.0 kohm
-Xcf TOUT MON sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 0.97 pF, closed-loop bandwidth near 30 MHz
+Xcf TOUT MON sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, damping only, more costs bandwidth at ff_hot_lowv
 
 * WIRE LOADS
 Cw_mon MON VSS 50f $ wire load estimate, pad to TIA

@@ -193,7 +193,9 @@ X3 come from those crossed runs.
        32.5 MHz at ff_hot against 30 MHz, which leaves a settling residue in the 20 ns window of
        the extinction-ratio measurement.
      - serious
-     - @D3FIX@
+     - The Rz-Cc zero now cancels the input pole and C_F is 0.25 pF, so the loop crossover
+       sets the bandwidth: at least 42 MHz and 71 degrees at every corner and crossed corner,
+       with no added current (doc/notes/tia-bandwidth.md).
      - row tia_bandwidth (at least 30 MHz) at every corner and crossed corner; the tia bench
        prints the phase margin with 4 pF of photodiode for review
    * - D4
