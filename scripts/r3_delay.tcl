@@ -10,8 +10,17 @@ proc fail {message} {
 set copy [file join $root build r3 tree]
 file delete -force $copy
 file mkdir $copy
-foreach folder {circuit benches rtl scripts signoff tests} {
+foreach folder {circuit benches rtl scripts signoff tests layout} {
     file copy [file join $root $folder] $copy
+}
+
+# The delay patch leaves the drawn blocks as they are, so the copy takes their built views.
+file mkdir [file join $copy build]
+foreach folder {gds pex} {
+    if {![file isdirectory [file join $root build $folder]]} {
+        fail "no build/$folder, run make layout first"
+    }
+    file copy [file join $root build $folder] [file join $copy build]
 }
 set patch [file join $root tests cases r3_mon_ref_delay.patch]
 if {[catch {exec patch -p1 -d $copy -i $patch} message]} {
