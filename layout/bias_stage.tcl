@@ -1,9 +1,10 @@
-# Metal for current: the PDK's tech LEF (sky130_fd_sc_hd) allows an average of 2.8 mA/um on met1
-# and met2, 6.8 mA/um on met3 and met4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut, at Tj
-# 90 C. Every path is drawn for at least twice its current. The OUT and OUTB plates carry the
-# whole output (15.75 mA) where they leave the top edge, so each needs 4.7 um of met4 there.
-
 load bias_stage
+
+# METAL WIDTHS
+# The PDK's tech LEF (sky130_fd_sc_hd) allows an average of 2.8 mA/um on met1 and met2, 6.8 mA/um
+# on met3 and met4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut, at Tj 90 C. Every path is
+# drawn for at least twice its current. The OUT and OUTB plates carry the whole output (15.75 mA)
+# where they leave the top edge, so each needs 4.7 um of met4 there.
 
 # Half width; x below is taken from the block's axis of symmetry.
 set axis 17.1
