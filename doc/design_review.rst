@@ -229,7 +229,8 @@ X3 come from those crossed runs.
        2.08 dB high in extinction ratio, with the starved output stage of X1. The trades left
        the mean light low, and the final trim, which reaches 7 LSB, ran out at bias code 43.
      - serious
-     - The D1 fix. From the same start the schematic then locked 1.6% low and 0.32 dB low.
+     - The D1 fix. From the same start the whole circuit, with both output stages extracted,
+       now locks 0.84% low and 0.65 dB low, and from 8 LSB high 0.14% and 0.06 dB low.
      - ``make crossed`` (system bench at ss_hot from both code offsets, recorded in
        doc/runs/crossed.txt); too long for CI
 

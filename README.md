@@ -29,30 +29,86 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit d9f6aec, which ran
-`signoff run signoff/duiker_beam.toml`. Every figure is from the schematic with estimated wire
-loads, because no block is drawn yet. Rows that need the model, the logic bench or the flow are
-not built and stand on signoff/pending.
+All figures below come from one `bash .ci/run` on a clean clone of commit f78daf3, which ran
+`signoff run` on every configuration in signoff/. The two output stages (mod_stage and
+bias_stage) are drawn, and every bench simulates their extracted layouts (capacitance only). The
+other blocks are schematics with estimated wire loads, so the burst rows are taken with the
+drawn output and a schematic predriver and burst_ctl. Rows that need the model, the logic bench
+or the flow are not built and stand on signoff/pending.
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Burst-on, BEN to within 10% of the high level (ns) | 1.34 | 1.53 | 1.19 | at most 4 (stretch 2) |
-| Burst-off, BEN to below 20 uA (ns) | 0.94 | 1.11 | 0.88 | at most 3 |
-| Rise, 20 to 80% (ns) | 0.14 | 0.13 | 0.15 | at most 1.5 |
-| Fall, 80 to 20% (ns) | 0.22 | 0.21 | 0.29 | at most 1.5 |
-| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.39 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | -0.37 / -1.35 | -0.15 / -1.15 | 0.36 / 0.36 | within 5 |
-| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | 0.38 / -0.43 | -0.18 / -0.51 | -0.42 / -0.42 | within 1 |
-| Burst power after calibration, against 4 mW (%) | -0.84 | -0.78 | 0.01 | within 5 |
-| TIA phase margin (deg) | 74.2 | 89.7 | 58.5 | at least 45 |
-| Bias start-up, supplies at 90% to all bias currents within 2% (us) | 3.19 | 3.86 | 2.59 | at most 10 |
-| Static error, 3 sigma of 30 samples (%) | -1.72 to 1.48 | | | within 4 |
-| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.14 to 0.21 | | | within 0.24 (project row) |
+| Burst-on, BEN to within 10% of the high level (ns) | 1.33 | 1.49 | 1.19 | at most 4 (stretch 2) |
+| Burst-off, BEN to below 20 uA (ns) | 0.98 | 1.15 | 0.92 | at most 3 |
+| Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
+| Fall, 80 to 20% (ns) | 0.22 | 0.20 | 0.34 | at most 1.5 |
+| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.51 | | | at most 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.16 / 0.17 | -0.13 / -0.16 | 1.17 / -0.55 | within 5 |
+| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | 0.53 / -0.52 | 0.04 / 0.04 | 0.38 / -0.16 | within 1 |
+| Burst power after calibration, against 4 mW (%) | -0.46 | -0.97 | 0.57 | within 5 |
+| TIA phase margin (deg) | 78.3 | 85.4 | 71.6 | at least 45 |
+| TIA closed-loop bandwidth (MHz) | 53.6 | 49.3 | 53.4 | at least 30 (project row) |
+| Bias start-up, supplies at 90% to all bias currents within 2% (us) | 3.36 | 4.04 | 2.75 | at most 10 |
+| Bias DAC full scale at OUT = 1.5 V (mA) | 3.16 | 3.09 | 3.20 | 3.15 within 3% (project row) |
+| Modulation DAC full scale at OUT = 1.5 V (mA) | 12.62 | 12.35 | 12.78 | 12.6 within 3% (project row) |
+| Current at 0.8 V against 1.5 V on OUT, both codes at 63 (%) | 99.07 | 99.38 | 98.93 | at least 98 (project row) |
+| Carry step 31 to 32, bias / modulation, every one of 30 samples (LSB) | 0.68 to 1.25 / 0.76 to 1.34 | | | 0.5 to 1.5 (project rows) |
+| Static error, 3 sigma of 30 samples (%) | -1.99 to 1.65 | | | within 4 |
+| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.21 to 0.15 | | | within 0.24 (project row) |
 
-The burst bench holds the modulation code at 40 (8.0 mA nominal). In the same run the output
-mirror gave 7.83 mA at tt, 7.49 mA at ss_cold and 7.97 mA at ff_hot there (figure
-modulation_ma). The R3 delay run (`make r3`) moved the extinction ratio by 0.001 dB for 1 ns more
-delay in mon_ref's DATA path (doc/runs/r3_delay.txt).
+The burst bench holds the modulation code at 40, which gave 7.89, 7.76 and 7.97 mA of modulation at tt,
+ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The R3 delay run (`make r3`)
+moved the extinction ratio by less than 0.001 dB for 1 ns more delay in mon_ref's DATA path
+(doc/runs/r3_delay.txt).
+
+### Crossed corners
+
+signoff/duiker_beam_crossed.toml runs the burst, tia, startup and dac benches at four crossings
+of the specification's ranges that the locked corners do not reach: slow devices at -40 C with
+fast passives, fast devices at 85 C and 1.62 V with slow passives, slow devices at 85 C and
+1.62 V with the aged laser at its lock point, and fast devices at -40 C and 1.98 V. Its rows are
+the specification's limits, and it ended SIGNOFF PASS in the same run. `make crossed` also runs the
+system bench at ss_hot from both code offsets and records every crossed run, with those of the
+first cut, in doc/runs/crossed.txt.
+
+### Layout
+
+Both output stages are drawn in Magic from the PDK's device generators by one Tcl script each
+(layout/), with zero DRC errors in the KLayout deck and Magic's full rules and an LVS match
+(signoff/mod_stage.toml and signoff/bias_stage.toml, which also hold each block's compliance
+row on its extracted netlist). The extracted netlist that the benches simulate is Magic's, with
+the parallel fingers of each device merged into one instance (scripts/merge_fingers.tcl). A
+burst run at tt then takes 20 s of CPU instead of 92 s (doc/notes/extracted-netlist-cpu.md).
+
+| Block | Size (um) | Area (um2) | Compliance at 0.8 V, tt / ss_cold / ff_hot (%) |
+|---|---|---|---|
+| mod_stage | 559.1 x 133.0 | 74,383 | 99.08 / 99.40 / 98.93 |
+| bias_stage | 34.2 x 57.0 | 1,949 | 99.02 / 99.30 / 98.93 |
+
+mod_stage is a core column between two banks of 28 MIM units (the 100 pF on VCASN). From the
+bottom it holds the VSS trunk, the tail with the mirror diode and its replica stack at the
+centre and a tied-off dummy at each end, the steering row, the switch row, two cascode rows and
+the OUT and OUTB trunks, with the OUT side mirrored into the OUTB side. bias_stage follows the
+same order on a smaller scale. OUT, OUTB and VSS carry at least 1 um of metal a mA.
+
+![mod_stage layout](doc/mod_stage_layout.png)
+
+![bias_stage layout](doc/bias_stage_layout.png)
+
+The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py).
+
+Schematic against layout, burst bench, the two output stages' schematics without wire loads
+against their extractions:
+
+| Figure (ns) | tt Sch | tt Lay | ss_cold Sch | ss_cold Lay | ff_hot Sch | ff_hot Lay |
+|---|---|---|---|---|---|---|
+| Burst-on | 1.22 | 1.33 | 1.36 | 1.49 | 1.10 | 1.19 |
+| Burst-off | 0.93 | 0.98 | 1.11 | 1.15 | 0.86 | 0.92 |
+| Rise | 0.12 | 0.14 | 0.09 | 0.12 | 0.11 | 0.15 |
+| Fall | 0.20 | 0.22 | 0.17 | 0.20 | 0.31 | 0.34 |
+
+The Sch columns come from `signoff sim signoff/duiker_beam.toml burst --schematic` at commit
+1b5cb9d, whose circuits equal those of f78daf3, and the Lay columns from the CI run above.
 
 ## Signals
 
@@ -102,14 +158,17 @@ the delay term by `make r3`.
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
-with d_cosim, Icarus Verilog 13, tclsh with tcltest, make, and the sky130A PDK under
-`$PDK_ROOT`.
+with d_cosim, Icarus Verilog 13, Magic, KLayout, tclsh with tcltest, make, and the sky130A PDK
+under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make system` | the main job: builds the sequencer and runs the system bench at tt from codes 8 LSB off, printing its figures |
+| `make system` | the main job: builds the sequencer and the layouts and runs the system bench at tt from codes 8 LSB off, printing its figures |
+| `make layout` | draws mod_stage and bias_stage into build/gds/ and extracts them into build/pex/ |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make r3` | the R3 delay sensitivity run at tt, recorded in doc/runs/r3_delay.txt |
+| `make crossed` | the crossed-corner runs and the system bench at ss_hot, recorded in doc/runs/crossed.txt |
+| `make layout-png` | the layout pictures in doc/ |
 | `bash .ci/run` | what CI runs: installs Tcl and make where missing, builds and runs `make test` with an empty HOME |
 
 `signoff` is the project's sign-off and its last line is the verdict. Only SIGNOFF PASS is signed
@@ -121,9 +180,11 @@ prints at the end, with the reason for each row.
 | View | Files |
 |---|---|
 | Schematics, one block a file | circuit/*.spice, circuit/duiker_beam.spice wires them |
+| Layout of the output stages | layout/mod_stage.tcl, layout/bias_stage.tcl, layout/extract.tcl, scripts/layout.tcl, scripts/merge_fingers.tcl |
 | Sequencer | rtl/sequencer.sv, rtl/sequencer_cosim.sv, benches/sequencer.spice |
 | Laser and photodiode bench model | benches/vcsel.spice |
-| Testbenches | benches/burst.spice, system.spice, tia.spice, startup.spice, offset.tcl |
-| Measurement code and its tests | benches/lib/*.tcl, tests/test_*.tcl, tests/cases/ |
-| Sign-off | signoff/duiker_beam.toml, signoff/duiker_beam.limits.toml (locked copy), signoff/pending |
-| Design notes | doc/design_review.rst, doc/notes/ |
+| Testbenches | benches/burst.spice, system.spice, tia.spice, startup.spice, dac.spice, offset.tcl, mod_compliance.spice, bias_compliance.spice |
+| Measurement code and its tests | benches/lib/, tests/test_*.tcl, tests/cases/ |
+| Planted faults | tests/faults/ |
+| Sign-off | signoff/duiker_beam.toml (the IP, kind models), signoff/duiker_beam.limits.toml (locked copy), signoff/duiker_beam_crossed.toml, signoff/mod_stage.toml and signoff/bias_stage.toml (the drawn blocks, kind analog), signoff/pending |
+| Design notes and run records | doc/design_review.rst, doc/notes/, doc/runs/ |
