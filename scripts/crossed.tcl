@@ -33,6 +33,7 @@ if {$revision eq ""} {
 if {[catch {exec tclsh [file join $tree scripts build_rtl.tcl]} message]} {
     fail "building the sequencer failed: $message"
 }
+
 # An older revision is run on its schematics, because today's layouts belong to today's circuits.
 set view {}
 if {$revision eq ""} {
