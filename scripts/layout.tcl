@@ -33,9 +33,10 @@ foreach cell $cells {
     set gds [file join $gds_dir $cell.gds]
     file delete -force $gds
     set log [file join $work magic.log]
-    set status [catch {
+    # Magic's exit code says nothing of the script, so the written GDS is the test.
+    catch {
         exec sh -c "cd [list $work] && magic -dnull -noconsole -rcfile [list $rcfile] [list $script] </dev/null" >$log 2>@1
-    } message]
+    }
     if {![file exists [file join $work $cell.gds]]} {
         fail "$cell: Magic wrote no $cell.gds (see $log)"
     }
