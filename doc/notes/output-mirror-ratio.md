@@ -5,7 +5,9 @@ With both codes at 63, BEN high, data high and OUT held at 1.5 V, the first cut 
 tt, 14.58 mA at ss_cold and 15.54 mA at ff_hot against 15.75 mA, and code 40 gave 7.49 mA of
 modulation at ss_cold. At the crossed corners the dac bench (`signoff sim
 signoff/duiker_beam_crossed.toml dac`, run on the first cut) gave 14.76 mA at ss_hot, 14.83 mA
-at ff_hot_lowv and 14.86 mA at ss_cold_fastrc, and both full-scale rows missed there.
+at ff_hot_lowv and 14.86 mA at ss_cold_fastrc, and both full-scale rows missed there. The
+whole circuit at ss_hot, started 8 LSB low, locked 6.7% low in mean power and 2.08 dB high in
+extinction ratio (`make crossed`, doc/runs/crossed.txt).
 
 ## Cause
 The two DACs were within 0.5% of their full scale. The loss was in the 1:100 and 1:50 output
@@ -30,4 +32,5 @@ of saturation, where 10 mV of drain voltage moved the current by about 1%.
 - At ss, 85 C and 1.62 V the mod tail drain now sits at 0.33 V. The dac bench gives 15.79 mA at
   tt, 15.63 mA at ss_cold and 15.82 mA at ff_hot, and 15.62 to 15.87 mA at the four crossed
   corners (`signoff sim` of the dac bench on the schematic). Code 40 gives 7.89 to 7.95 mA of
-  modulation in the burst bench at the three locked corners.
+  modulation in the burst bench at the three locked corners. With both stages extracted, the
+  whole circuit at ss_hot locks 0.84% and 0.65 dB low from 8 LSB low (`make crossed`).
