@@ -32,5 +32,6 @@ of saturation, where 10 mV of drain voltage moved the current by about 1%.
 - At ss, 85 C and 1.62 V the mod tail drain now sits at 0.33 V. The dac bench gives 15.79 mA at
   tt, 15.63 mA at ss_cold and 15.82 mA at ff_hot, and 15.62 to 15.87 mA at the four crossed
   corners (`signoff sim` of the dac bench on the schematic). Code 40 gives 7.89 to 7.95 mA of
-  modulation in the burst bench at the three locked corners. With both stages extracted, the
+  modulation in the burst bench at the three locked corners on the schematic, and 7.76 to 7.97 mA
+  with both stages extracted (CI run of f78daf3). With both stages extracted, the
   whole circuit at ss_hot locks 0.84% and 0.65 dB low from 8 LSB low (`make crossed`).
