@@ -212,9 +212,9 @@ X3 come from those crossed runs.
        mismatch for the same gate area (doc/notes/dac6-carry-mismatch.md).
      - rows dac_bias_carry and dac_mod_carry over 30 samples, every sample
    * - X1
-     - At ss, 85 C, 1.62 V with the aged laser at its lock point, the 100 um switch dropped
-       0.26 V, the mod tail drain fell to 0.12 V and both full-scale rows missed at three of the
-       four crossed corners (14.76 to 14.86 mA).
+     - At ss, 85 C and 1.62 V the 100 um switch dropped 0.26 V at 12.6 mA and the mod tail
+       drain fell to 0.12 V. Both full-scale rows missed at ss_hot, ff_hot_lowv and
+       ss_cold_fastrc (both codes at 63: 14.76 to 14.86 mA against 15.75 mA).
      - serious
      - The D1 fix. The mod tail drain now sits at 0.33 V there.
      - the crossed configuration (dac, burst, startup and tia rows at four crossed corners)
