@@ -15,8 +15,8 @@ vipre IPRE 0 0.7
 vitia ITIA 0 0.7
 viint IINT 0 0.7
 
-* FULL-SCALE DAC CURRENT, DATA HIGH, BEN HIGH
-iimod VDD IMOD 126u
+* FULL-SCALE DAC CURRENT INTO THE MIRROR GATE, DATA HIGH, BEN HIGH
+iimod VDD GATE 126u
 rd DS D 50
 rdb DBS DB 50
 vd DS 0 {vdd}
@@ -29,28 +29,12 @@ rclamp CLAMPS CLAMPG 50
 vclamp CLAMPS 0 {vddio}
 
 * DUT, OUT FORCED
-xdut VDD 0 VDDIO IMOD D DB BONM BOFFM CLAMPG VCASN OUT OUTB mod_stage
+xdut VDD 0 VDDIO GATE D DB BONM BOFFM CLAMPG VCASN OUT OUTB mod_stage
 vout OUT 0 1.5
 voutb OUTB 0 1.5
 
-.control
-set num_threads=1
-dc vout 0.8 1.5 0.7
-let iout = -i(vout)
-meas dc i_low find iout at=0.8
-meas dc i_high find iout at=1.5
-let out_ma_1v5 = 1e3*i_high
-let compliance_pct = 100*i_low/i_high
-
-* A mirror gate outside the supplies is a false operating point, and then nothing is printed.
-let gate = v(IMOD)
-let supply = v(VDD)
-meas dc gate_v find gate at=1.5
-meas dc supply_v find supply at=1.5
-if gate_v < supply_v
-  print out_ma_1v5 compliance_pct
-else
-  echo "compliance: mirror gate at $&gate_v V, a false operating point"
-end
-.endc
+* MEASURES
+* The sweep and measures are shared with the other output stage and run by the tests on a known
+* sink.
+.include benches/lib/compliance_measure.spice
 .end
