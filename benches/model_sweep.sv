@@ -1,0 +1,242 @@
+// Temperature and aging sweep of the real-number model, with its records.
+`timescale 1ns/1ps
+
+module model_sweep;
+
+  reg       clk = 1'b0;
+  reg       clock_on = 1'b0;
+  reg       rst_n;              // unknown until the first reset, as at power-up
+  reg       cal = 1'b0;
+  reg [5:0] bias_init = 6'd0;
+  reg [5:0] mod_init = 6'd0;
+  wire [5:0] bias_code, mod_code;
+  wire       locked, at_limit;
+
+  duiker_beam_model model (
+      .CLK       (clk),
+      .RST_N     (rst_n),
+      .CAL       (cal),
+      .BIAS_INIT (bias_init),
+      .MOD_INIT  (mod_init),
+      .BIAS_CODE (bias_code),
+      .MOD_CODE  (mod_code),
+      .LOCKED    (locked),
+      .AT_LIMIT  (at_limit)
+  );
+
+  // 25 MHz, stopped low
+  always #20 clk = clock_on ? ~clk : 1'b0;
+
+  // LOCK POINT OF THE LASER
+  // 4 mW of mean light at 10 dB: 0.7273 mW low and 7.273 mW high.
+  function automatic integer clamp(input integer value);
+    clamp = (value < 0) ? 0 : (value > 63) ? 63 : value;
+  endfunction
+
+  function automatic integer lock_bias_code(input real celsius, input real loss);
+    lock_bias_code = $rtoi((model.plant.threshold_ma(celsius)
+                     + 0.72727 / model.plant.slope_w_per_a(celsius, loss)) / 0.05 + 0.5);
+  endfunction
+
+  function automatic integer lock_mod_code(input real celsius, input real loss);
+    lock_mod_code = $rtoi(6.5455 / model.plant.slope_w_per_a(celsius, loss) / 0.2 + 0.5);
+  endfunction
+
+  // BURST FIGURES AT THE CODES IN USE
+  function automatic real power_db();
+    power_db = 10.0 * $log10(model.plant.power_mw(bias_code, mod_code) / 4.0);
+  endfunction
+
+  function automatic real ratio_error_db();
+    ratio_error_db = model.plant.ratio_db(bias_code, mod_code) - 10.0;
+  endfunction
+
+  function automatic real monitor_ua();
+    monitor_ua = model.plant.mean_monitor_ua(bias_code, mod_code);
+  endfunction
+
+  function automatic real magnitude(input real value);
+    magnitude = (value < 0.0) ? -value : value;
+  endfunction
+
+  // SEQUENCES
+  task automatic reset_to(input integer bias, input integer modulation);
+    begin
+      cal = 1'b0;
+      clock_on = 1'b0;
+      #100;
+      rst_n = 1'b0;
+      bias_init = clamp(bias);
+      mod_init = clamp(modulation);
+      #100;
+      rst_n = 1'b1;
+      clock_on = 1'b1;
+      repeat (4) @(posedge clk);
+    end
+  endtask
+
+  // CAL rises between edges, stays high for 64 comparator periods and falls with CLK running.
+  task automatic calibrate();
+    begin
+      @(posedge clk);
+      #7 cal = 1'b1;
+      repeat (64) @(posedge clk);
+      #7 cal = 1'b0;
+      repeat (3) @(posedge clk);
+      if (locked !== 1'b1)
+        $fatal(1, "model: no lock after a window at %0.1f C", model.plant.temperature);
+    end
+  endtask
+
+  task automatic set_laser(input real celsius, input real loss);
+    begin
+      model.plant.temperature = celsius;
+      model.plant.aging = loss;
+    end
+  endtask
+
+  // AGREEMENT LOCK
+  // From codes 8 LSB off at the corner's temperature, both ways.
+  task automatic lock_from_offset(input real celsius, input integer offset, input string name);
+    begin
+      set_laser(celsius, 0.0);
+      reset_to(lock_bias_code(celsius, 0.0) + offset, lock_mod_code(celsius, 0.0) + offset);
+      calibrate();
+      $display("lock_%0s_bias = %0d", name, bias_code);
+      $display("lock_%0s_mod = %0d", name, mod_code);
+      $display("lock_%0s_monitor_ua = %0.4f", name, monitor_ua());
+      $display("lock_%0s_at_limit = %0d", name, at_limit);
+    end
+  endtask
+
+  // STABILITY SWEEP
+  // One window at each point from the codes of the point before, then a burst at those codes.
+  // The sweep starts at the corner's temperature, where the agreement lock left the codes, and
+  // runs down to -40 C, up to 85 C, then back down with the slope aged by 10%.
+  real worst_power_db = 0.0;
+  real worst_ratio_db = 0.0;
+
+  task automatic sweep_point(input real celsius, input real loss);
+    begin
+      set_laser(celsius, loss);
+      calibrate();
+      $display("point temperature %6.1f aging %4.2f bias %2d mod %2d at_limit %0d power_db %8.4f er_db %8.4f monitor_ua %8.3f",
+               celsius, loss, bias_code, mod_code, at_limit, power_db(), ratio_error_db(), monitor_ua());
+      if (magnitude(power_db()) > worst_power_db)
+        worst_power_db = magnitude(power_db());
+      if (magnitude(ratio_error_db()) > worst_ratio_db)
+        worst_ratio_db = magnitude(ratio_error_db());
+    end
+  endtask
+
+  task automatic run_sweep(input real corner_celsius);
+    real celsius;
+    begin
+      lock_from_offset(corner_celsius, -8, "minus");
+      lock_from_offset(corner_celsius, 8, "plus");
+
+      for (celsius = corner_celsius; celsius >= -40.0; celsius = celsius - 5.0)
+        sweep_point(celsius, 0.0);
+      for (celsius = celsius + 10.0; celsius <= 85.0; celsius = celsius + 5.0)
+        sweep_point(celsius, 0.0);
+      for (celsius = 85.0; celsius >= -40.0; celsius = celsius - 5.0)
+        sweep_point(celsius, 0.1);
+
+      $display("power_dev_db = %0.4f", worst_power_db);
+      $display("er_dev_db = %0.4f", worst_ratio_db);
+    end
+  endtask
+
+  // WINDOWS FROM THE CODE ENDS
+  // Windows until the lock rows hold: mean monitor current within 5% and extinction ratio
+  // within 1 dB.
+  task automatic count_windows(input real celsius, input integer start);
+    integer windows;
+    reg     held;
+    begin
+      set_laser(celsius, 0.0);
+      reset_to(start, start);
+      windows = 0;
+      held = 1'b0;
+      while (!held && windows < 10) begin
+        calibrate();
+        windows = windows + 1;
+        held = magnitude(monitor_ua() - 100.0) <= 5.0 && magnitude(ratio_error_db()) <= 1.0;
+        $display("windows temperature %6.1f start %2d window %2d bias %2d mod %2d at_limit %0d monitor_ua %8.3f er_db %8.4f",
+                 celsius, start, windows, bias_code, mod_code, at_limit, monitor_ua(), ratio_error_db());
+      end
+      if (held)
+        $display("windows_needed temperature %0.1f start %0d = %0d", celsius, start, windows);
+      else
+        $display("windows_needed temperature %0.1f start %0d = not reached in %0d", celsius, start, windows);
+    end
+  endtask
+
+  // DAC LINEARITY
+  // End-point INL and DNL of a table through its output stage, in LSB.
+  task automatic linearity(input string name, input integer which);
+    integer index, worst_inl_code, worst_dnl_code;
+    real step, value, previous, inl, dnl, worst_inl, worst_dnl;
+    begin
+      step = which ? (model.plant.modulation_ma[63] - model.plant.modulation_ma[0]) / 63.0
+                   : (model.plant.bias_ma[63] - model.plant.bias_ma[0]) / 63.0;
+      worst_inl = 0.0;
+      worst_dnl = 0.0;
+      worst_inl_code = 0;
+      worst_dnl_code = 1;
+      for (index = 0; index < 64; index = index + 1) begin
+        value = which ? model.plant.modulation_ma[index] : model.plant.bias_ma[index];
+        previous = which ? model.plant.modulation_ma[0] : model.plant.bias_ma[0];
+        inl = (value - previous - index * step) / step;
+        if (magnitude(inl) > magnitude(worst_inl)) begin
+          worst_inl = inl;
+          worst_inl_code = index;
+        end
+        if (index > 0) begin
+          previous = which ? model.plant.modulation_ma[index - 1] : model.plant.bias_ma[index - 1];
+          dnl = (value - previous) / step - 1.0;
+          if (magnitude(dnl) > magnitude(worst_dnl)) begin
+            worst_dnl = dnl;
+            worst_dnl_code = index;
+          end
+        end
+      end
+      $display("linearity %0s lsb_ua %0.3f inl_lsb %0.3f at %0d dnl_lsb %0.3f at %0d",
+               name, 1e3 * step, worst_inl, worst_inl_code, worst_dnl, worst_dnl_code);
+    end
+  endtask
+
+  // MAIN
+  string parameters, mode;
+  real   corner_celsius;
+
+  initial begin
+    if (!$value$plusargs("parameters=%s", parameters))
+      $fatal(1, "model: no +parameters=FILE");
+    if (!$value$plusargs("mode=%s", mode))
+      mode = "sweep";
+    model.plant.load_parameters(parameters);
+
+    if (mode == "sweep") begin
+      if (!$value$plusargs("temperature=%f", corner_celsius))
+        $fatal(1, "model: no +temperature=C");
+      run_sweep(corner_celsius);
+    end else if (mode == "windows") begin
+      count_windows(-40.0, 0);
+      count_windows(-40.0, 63);
+      count_windows(25.0, 0);
+      count_windows(25.0, 63);
+      count_windows(85.0, 0);
+      count_windows(85.0, 63);
+    end else if (mode == "linearity") begin
+      linearity("bias", 0);
+      linearity("modulation", 1);
+    end else begin
+      $fatal(1, "model: unknown mode %0s", mode);
+    end
+
+    $display("model: done");
+    $finish;
+  end
+
+endmodule
