@@ -25,7 +25,7 @@ module sequencer (
   localparam [1:0] PHASE_TRIM  = 2'd2;
 
   localparam [1:0] KIND_STEP   = 2'd0;
-  localparam [1:0] KIND_SWITCH = 2'd1;  // first half of a nearer-code choice
+  localparam [1:0] KIND_SWITCH = 2'd1;  // one more LSB the way the decision asks
   localparam [1:0] KIND_PICK   = 2'd2;  // second half, picks one of the two codes
 
   localparam [4:0] LAST_SLOT = 5'd17;
@@ -171,6 +171,9 @@ module sequencer (
   end
 
   // NEARER-CODE CHOICE
+  // The last step leaves the code within one LSB (one trade) of the target, so the switch moves
+  // one more the way its own decision asks and the two codes compared lie either side of the
+  // target. Going back to the code before the last step could leave both on one side.
   wire previous_darker = (phase == PHASE_RATIO) ? (mod_previous < mod_working)
                                                 : (bias_previous < bias_working);
   wire pick_previous   = (high == previous_darker);
@@ -178,13 +181,16 @@ module sequencer (
   wire [5:0] bias_picked = pick_previous ? bias_previous : bias_working;
   wire [5:0] mod_picked  = pick_previous ? mod_previous  : mod_working;
 
-  // A phase ends at a limit when the code it keeps cannot move one more LSB
-  // (or one more trade) the way the last decision asked. Cuts of the larger
-  // steps on the way are normal in the search and are not flagged.
-  wire ended_at_limit =
+  // A phase ends at a limit when the switch could not move and the code it
+  // keeps cannot move one more LSB (or one more trade) the way both periods
+  // asked. Where the switch did move, the target lies between the two codes.
+  // Cuts of the larger steps on the way are normal in the search and are not
+  // flagged.
+  wire switch_blocked = (bias_previous == bias_working) && (mod_previous == mod_working);
+  wire ended_at_limit = switch_blocked && (
       (phase == PHASE_RATIO) ? (high ? (mod_picked == 6'd0 || bias_picked > CODE_MAX - 6'd2)
                                      : (mod_picked == CODE_MAX || bias_picked < 6'd2))
-                             : (high ? (bias_picked == 6'd0) : (bias_picked == CODE_MAX));
+                             : (high ? (bias_picked == 6'd0) : (bias_picked == CODE_MAX)));
 
   // CODE REGISTERS
   // Codes load on the falling edge that reads CMP and have 40 ns to settle
@@ -209,8 +215,8 @@ module sequencer (
         KIND_SWITCH: begin
           bias_previous <= bias_working;
           mod_previous  <= mod_working;
-          bias_working  <= bias_previous;
-          mod_working   <= mod_previous;
+          bias_working  <= bias_moved;
+          mod_working   <= mod_moved;
         end
         default: begin
           bias_working <= bias_picked;
@@ -246,6 +252,7 @@ module sequencer (
       LOCKED   <= 1'b0;
       AT_LIMIT <= 1'b0;
     end else if (starting) begin
+      LOCKED   <= 1'b0;
       AT_LIMIT <= 1'b0;
     end else if (comparing) begin
       if (kind == KIND_PICK && ended_at_limit)

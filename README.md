@@ -126,7 +126,7 @@ The Sch columns come from `signoff sim signoff/duiker_beam.toml burst --schemati
 | RST_N, CAL | in | 1.8 V CMOS | sequencer reset (asynchronous assert) and calibration window |
 | BIAS_INIT, MOD_INIT | in | 6 bit each | codes loaded at reset |
 | BIAS_CODE, MOD_CODE | out | 6 bit each | codes in use |
-| LOCKED, AT_LIMIT | out | 1 bit each | calibration done, a phase ended with a code at 0 or 63 |
+| LOCKED, AT_LIMIT | out | 1 bit each | the last window completed its search, a phase of it ended with a code held at 0 or 63; both clear when a window starts |
 
 ## Calibration
 
@@ -135,11 +135,13 @@ square wave (TXCAL), and each decision takes three comparator periods: one data 
 integrated while CLK is low, the comparator strobes at its end, the new code loads on the next
 falling edge and settles for 40 ns. The average-power phase steps the bias code by 16, 8, 4, 2
 and 1. The extinction-ratio phase trades one modulation step for two bias steps in steps of 8,
-4, 2 and 1 trades. A final bias trim steps by 4, 2 and 1. Each phase ends by picking the nearer
-of the two codes it ended between, from the sign of one period integrated at each, with the
-integrator held (HOLD) in the comparator period between them. The search ends 56 comparator
-periods after CAL rises and then writes the committed codes, which drive the DACs whenever no
-search is running. A window cut short therefore leaves the last completed codes in use.
+4, 2 and 1 trades. A final bias trim steps by 4, 2 and 1. After its last step a phase is within
+one LSB (or one trade) of its target. It then moves one more the way its decision asks, so that
+the two codes lie either side of the target, and keeps the nearer of them from the sign of one
+period integrated at each, with the integrator held (HOLD) in the comparator period between
+them. The search ends 56 comparator periods after CAL rises and then writes the committed codes,
+which drive the DACs whenever no search is running. A window cut short therefore leaves the last
+completed codes in use, with LOCKED low.
 
 ## Budgets
 
