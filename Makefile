@@ -1,4 +1,4 @@
-.PHONY: all build layout layout-png system test r3 crossed clean
+.PHONY: all build layout layout-png system test r3 crossed model-records plots plot-tools clean
 
 all: system
 
@@ -23,6 +23,16 @@ r3: build layout
 
 crossed: build layout
 	tclsh scripts/crossed.tcl
+
+model-records: build layout
+	tclsh scripts/model_records.tcl
+
+# gnuplot-nox is not part of the machine image, so this step installs it from Debian.
+plot-tools:
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox; }
+
+plots: plot-tools
+	tclsh scripts/plots.tcl $(RUNS)
 
 clean:
 	rm -rf build

@@ -50,20 +50,22 @@ ccmp CMP 0 5f
 * LASER AND DUMP
 .include benches/vcsel.spice
 xlaser VLD OUT MON VDD 0 ILD PO vcsel aging={aging}
-xdump OUTB VLD dump
+xdump OUTBL VLD dump
+vdump OUTBL OUTB 0
 
 .control
 set num_threads=1
-save v(ild) v(ben) v(dp) v(dn) i(vvdd) i(vvddio) v(xdut.vcasn) v(xdut.imod) v(xdut.xmod_stage.t)
+save v(ild) v(ben) v(dp) v(dn) i(vvdd) i(vvddio) i(vdump) v(xdut.vcasn) v(xdut.imod) v(xdut.xmod_stage.t)
 tran 0.2n 265n
 let ivdd = -i(vvdd)
 let ivddio = -i(vvddio)
 let vcasn = v(xdut.vcasn)
 let gate = v(xdut.imod)
 let tail = v(xdut.xmod_stage.t)
+let idump = i(vdump)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata burst.dat v(ild) v(ben) v(dp) v(dn) ivdd ivddio vcasn gate tail
+wrdata burst.dat v(ild) v(ben) v(dp) v(dn) ivdd ivddio vcasn gate tail idump
 .endc
 .end

@@ -58,6 +58,8 @@ set burst_on_end [expr {$enable_on + 20e-9}]
 set gate_rest [waves::value_at $t $gate $before]
 set gate_kick [expr {max([waves::max_in $t $gate $enable_on $burst_on_end] - $gate_rest, \
                          $gate_rest - [waves::min_in $t $gate $enable_on $burst_on_end])}]
+# Both currents flow in the dump while BEN is low.
+set dump_idle [waves::mean $t [waves::column $data idump] [expr {$enable_on - 20e-9}] [expr {$enable_on - 2e-9}]]
 set vcasn_dip [expr {[waves::value_at $t $vcasn $before] - [waves::min_in $t $vcasn $enable_on $burst_on_end]}]
 
 puts [format "t_on_ns = %.4f" [expr {$on * 1e9}]]
@@ -72,4 +74,5 @@ puts [format "width_high_ns = %.4f" [expr {[dict get $wave high_width] * 1e9}]]
 puts [format "width_low_ns = %.4f" [expr {[dict get $wave low_width] * 1e9}]]
 puts [format "mirror_kick_mv = %.3f" [expr {$gate_kick * 1e3}]]
 puts [format "vcasn_dip_mv = %.3f" [expr {$vcasn_dip * 1e3}]]
+puts [format "dump_idle_ma = %.4f" [expr {$dump_idle * 1e3}]]
 puts [format "tail_drain_min_v = %.4f" [waves::min_in $t $tail $settled_start $settled_end]]

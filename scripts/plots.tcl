@@ -1,0 +1,42 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+proc fail {message} {
+    puts stderr "plots: $message"
+    exit 1
+}
+
+# RUN FOLDERS
+# The spec folder of a `signoff run` (or `signoff sim`) that holds the burst, system and model
+# benches' runs.
+set runs [lindex $argv 0]
+if {$runs eq ""} {
+    set runs build/signoff/duiker_beam/spec
+}
+set inputs {}
+foreach corner {tt ss_cold ff_hot} {
+    lappend inputs [file join $runs burst $corner burst.dat] [file join $runs model $corner model_sweep.txt]
+}
+lappend inputs [file join $runs system tt_code_offset_8.0 system.dat] [file join $runs system tt_code_offset_8.0 post.log]
+foreach path $inputs {
+    if {![file readable $path] || [file size $path] == 0} {
+        fail "no run record $path"
+    }
+}
+if {[auto_execok gnuplot] eq ""} {
+    fail "gnuplot is not installed (make plot-tools)"
+}
+
+# PLOTS
+# gnuplot only warns about a data file that it cannot read or that gives no points, so its
+# warnings fail the script.
+if {[catch {exec gnuplot -e "runs='$runs'; out='doc'" scripts/plots.gp 2>@1} output] || [regexp -nocase {warning|error} $output]} {
+    fail "gnuplot failed:\n$output"
+}
+foreach plot {burst_edges calibration_window model_temperature} {
+    set path [file join doc $plot.png]
+    if {[file size $path] > 200000} {
+        fail "$path is [file size $path] bytes, over 200 KB"
+    }
+    puts "plots: wrote $path ([file size $path] bytes)"
+}
