@@ -50,7 +50,8 @@ First review
      - serious
      - One decision takes three comparator periods, with 40 ns of settling before the next
        measured period.
-     - system bench (codes at each load); the logic bench's timing check is not built yet
+     - system bench (codes at each load); logic bench, case 7 and the timing check of every
+       decision
    * - R5
      - The gm stage's own offset (8.5 mV at 3 sigma) takes the static error to 3.5 to 4.2% and
        moves the extinction-ratio lock by 0.45 dB.
@@ -63,13 +64,14 @@ First review
      - serious
      - Each phase ends by choosing the nearer of its two dither codes from the sign of a sum over
        one period at each.
-     - lock_er at ss_cold with both code offsets; logic bench not built yet
+     - lock_er at ss_cold with both code offsets; logic bench, case 6 and the choice check of
+       every window (see L1)
    * - R7
      - A registered CALSEL stays high when CLK stops with CAL, and a synchronous reset with CLK
        stopped leaves the codes unknown.
      - serious
      - CALSEL is the AND of CAL and the window flag, and RST_N asserts asynchronously.
-     - system bench (CLK stops with CAL); logic bench and reset test not built yet
+     - system bench (CLK stops with CAL); logic bench, cases 2 and 3; reset test
    * - R8
      - From 8 LSB low at 85 C the bias code stops at 63 in the first phase (it wants 65.6).
      - minor
@@ -79,7 +81,8 @@ First review
      - A first reference's loop sign, read literally, would run away.
      - minor
      - The sign chain is written out in the sequencer.
-     - lock rows; logic bench not built yet
+     - lock rows; logic bench, case 1 (both signs at three temperatures) and the move check of
+       every decision
    * - R10
      - An nfet_01v8 input pair at 0.8 V of common mode and -40 C leaves under 0.1 V for its tail.
      - minor
@@ -127,7 +130,7 @@ Second review
      - serious
      - The window flag and the search state, not the codes, clear asynchronously while CAL is
        low and release on CLK.
-     - the logic bench case with two windows and CLK stopped between them, not built yet
+     - logic bench, case 4 (two windows with CLK stopped between them)
    * - C2
      - The comparator period between the two measured periods of a nearer-code choice is not
        reset, so its CLK-low half adds one data polarity to the sum. In an 85 C case this picks
@@ -135,14 +138,14 @@ Second review
      - serious
      - The sequencer drives HOLD through that whole comparator period, and the integrator's hold
        switch stays open while CLK or HOLD is high.
-     - system bench at every corner (lock_er); logic bench not built yet
+     - system bench at every corner (lock_er); logic bench, HOLD check of every window
    * - C3
      - A window that ends early leaves mid-search codes on the DACs, for example bias 54 after
        the first decision (0.64 dB high) or codes 22 and 49 after the first trade (about 20 dB).
      - serious
      - The codes of the last completed search are kept in a second register, loaded at reset and
        written only when a search finishes, and drive the DACs whenever no search runs.
-     - the logic bench case of a window cut short, not built yet
+     - logic bench, case 5 (a window cut short)
    * - C4
      - The TIA offset is not chopped in the average-power phase and the final trim, so it moves
        both light levels. 1.08 uA at 3 sigma gives 10.24 dB, and with 0.46 dB of quantization
@@ -234,3 +237,37 @@ X3 come from those crossed runs.
      - ``make crossed`` (system bench at ss_hot from both code offsets, recorded in
        doc/runs/crossed.txt); too long for CI
 
+Model and logic
+---------------
+
+The logic bench runs the sequencer against the model's plant and checks every decision of every
+window. Its first runs found one fault in the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The switch of each nearer-code choice went back to the code before the last step, which
+       can lie on the same side of the target, so the kept code was often one LSB or one trade
+       from the nearest. Over 79 locks the bias ended on the nearest code 49 times and the
+       modulation 45 times, with up to 0.59 dB of extinction-ratio error against the 0.46 dB
+       that the budget gives quantization.
+     - serious
+     - The switch moves one more step the way its decision asks, so the two codes straddle the
+       target. AT_LIMIT is set only where the switch could not move, and LOCKED clears at a
+       window start (doc/notes/nearer-code-switch.md).
+     - logic bench (79 of 79 locks on the nearest codes, at most 0.37 dB); model rows; lock
+       rows at every corner
+   * - L2
+     - A target beyond the search's reach from the window's start (31 codes, 15 trades, then 7
+       codes) ends the window off target with AT_LIMIT low.
+     - minor
+     - None in the logic. A window from codes within reach always locks, and a cold start takes
+       more windows, which the datasheet states.
+     - ``make model-records`` (windows from codes 0 and 63 at -40, 25 and 85 C)
