@@ -1,4 +1,4 @@
-.PHONY: all build layout layout-png system test r3 crossed model-records plots plot-tools clean
+.PHONY: all build layout flow layout-png system test r3 crossed model-records plots plot-tools clean
 
 all: system
 
@@ -8,9 +8,12 @@ build:
 layout:
 	tclsh scripts/layout.tcl
 
+flow: build
+	tclsh flow/run.tcl
+
 # KLayout runs Python only, so the renderer is the one script of the flow that is not Tcl.
-layout-png: layout
-	klayout -zz -r scripts/layout_png.py -rd cells="mod_stage bias_stage"
+layout-png: layout flow
+	klayout -zz -r scripts/layout_png.py -rd cells="mod_stage bias_stage sequencer"
 
 system: build layout
 	tclsh scripts/bench.tcl system tt code_offset=8

@@ -79,14 +79,7 @@ module logic_tb;
   // One CLK-low half of the detection chain, as the plant integrates it.
   function automatic real half_error(input data, input ratio_mode, input integer bias,
                                      input integer modulation);
-    real light, reference, error;
-    begin
-      light      = data ? plant.high_mw(bias, modulation) : plant.low_mw(bias);
-      reference  = data ? plant.reference_high_ua : plant.reference_low_ua;
-      error      = plant.transimpedance_kohm * (plant.monitor_ua(light) - reference)
-                 - plant.tia_offset_mv;
-      half_error = (ratio_mode && !data) ? -error : error;
-    end
+    half_error = plant.chain_mv(data, ratio_mode, bias, modulation);
   endfunction
 
   // One period at each data level, positive when the light is too high.

@@ -115,10 +115,11 @@ module duiker_beam_plant (
   // Error at TOUT, positive while the light is above the reference. Swap and integrator
   // together invert it while DATA is low in the extinction-ratio phase, which also cancels
   // the TIA offset there.
-  function automatic real chain_mv(input data, input ratio_mode);
+  function automatic real chain_mv(input data, input ratio_mode, input [5:0] bias,
+                                    input [5:0] modulation);
     real light, reference, error;
     begin
-      light     = data ? high_mw(BIAS_CODE, MOD_CODE) : low_mw(BIAS_CODE);
+      light     = data ? high_mw(bias, modulation) : low_mw(bias);
       reference = data ? reference_high_ua : reference_low_ua;
       error     = transimpedance_kohm * (monitor_ua(light) - reference) - tia_offset_mv;
       chain_mv  = (ratio_mode && !data) ? -error : error;
@@ -140,7 +141,7 @@ module duiker_beam_plant (
     if (INTRST)
       integral = 0.0;
     integrating = CALSEL && !INTRST && !HOLD;
-    sample = chain_mv(TXCAL, ERMODE);
+    sample = chain_mv(TXCAL, ERMODE, BIAS_CODE, MOD_CODE);
   end
 
   always @(posedge CLK) begin

@@ -11,9 +11,12 @@ layer_props = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klay
 # reads at a few hundred pixels.
 shown = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (64, 20)}
 
+# The sequencer comes from the stock flow's run folder, the output stages from `make layout`.
+built = {"sequencer": os.path.join(root, "build", "flow", "results", "sky130hd", "sequencer", "base", "6_final.gds")}
+
 failed = False
 for cell in cells.split():
-    gds = os.path.join(root, "build", "gds", cell + ".gds")
+    gds = built.get(cell, os.path.join(root, "build", "gds", cell + ".gds"))
     png = os.path.join(root, "doc", cell + "_layout.png")
     if not os.path.isfile(gds):
         print("layout_png: no %s" % gds, file=sys.stderr)
@@ -34,10 +37,12 @@ for cell in cells.split():
     view.set_config("text-visible", "false")
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
+    # The sequencer's standard cells are dense, so it is drawn smaller to stay near 200 KB.
+    longest = 600 if cell == "sequencer" else 1200
     if box.width() >= box.height():
-        width, height = 1200, max(240, int(1200 * box.height() / box.width()))
+        width, height = longest, max(240, int(longest * box.height() / box.width()))
     else:
-        width, height = max(240, int(900 * box.width() / box.height())), 900
+        width, height = max(240, int(longest * 0.75 * box.width() / box.height())), int(longest * 0.75)
     view.save_image(png, width, height)
     print("layout_png: wrote %s (%d bytes)" % (png, os.path.getsize(png)))
 

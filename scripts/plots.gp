@@ -1,5 +1,5 @@
 # Datasheet plots from the run folders of `signoff run` (or `signoff sim`).
-# gnuplot -e "runs='build/signoff/duiker_beam/spec'; out='doc'" scripts/plots.gp
+# gnuplot -e "runs='build/signoff/duiker_beam/spec'; out='doc'" scripts/plots.gp, or make plots
 
 if (!exists("runs")) runs = "build/signoff/duiker_beam/spec"
 if (!exists("out")) out = "doc"
@@ -35,7 +35,8 @@ set yrange [*:*]
 # CALIBRATION WINDOW
 # The system bench at tt from codes 8 LSB high: the codes of each load, as its post script
 # printed them, and the light.
-folder = runs."/system/tt_code_offset_8.0"
+if (!exists("system_run")) system_run = runs."/system/tt_code_offset_8"
+folder = system_run
 codes = "< awk '/^load_.._ns/ {t = $3} /^load_.._bias/ {b = $3} /^load_.._mod/ {print t, b, $3} /^final_mod_code/ {print 3100, b, $3}' ".folder."/post.log"
 set output out."/calibration_window.png"
 set multiplot layout 1,2

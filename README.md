@@ -29,12 +29,12 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit f78daf3, which ran
-`signoff run` on every configuration in signoff/. The two output stages (mod_stage and
-bias_stage) are drawn, and every bench simulates their extracted layouts (capacitance only). The
-other blocks are schematics with estimated wire loads, so the burst rows are taken with the
-drawn output and a schematic predriver and burst_ctl. Rows that need the model, the logic bench
-or the flow are not built and stand on signoff/pending.
+All figures below come from one `bash .ci/run` on a clean clone of commit 59a7b54, which ran
+`signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
+output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
+layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
+burst rows are taken with the drawn output and a schematic predriver and burst_ctl. The model
+rows come from the real-number model with block parameters simulated at the same corner.
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
@@ -43,9 +43,12 @@ or the flow are not built and stand on signoff/pending.
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
 | Fall, 80 to 20% (ns) | 0.22 | 0.20 | 0.34 | at most 1.5 |
 | Supply current, VDD and VDDIO, 100 MHz (mA) | 1.51 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.16 / 0.17 | -0.13 / -0.16 | 1.17 / -0.55 | within 5 |
-| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | 0.53 / -0.52 | 0.04 / 0.04 | 0.38 / -0.16 | within 1 |
-| Burst power after calibration, against 4 mW (%) | -0.46 | -0.97 | 0.57 | within 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.16 / 0.17 | -0.13 / -0.13 | -0.55 / -0.55 | within 5 |
+| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
+| Burst power after calibration, against 4 mW (%) | -0.44 | -0.97 | -1.13 | within 5 |
+| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.024 | 0.033 | 0.032 | at most 0.5 |
+| Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.35 | 0.35 | 0.37 | at most 1.5 (stretch 1) |
+| Model against transistors, locked mean monitor current (%) | 0.20 | -0.06 | 0.32 | within 3 |
 | TIA phase margin (deg) | 78.3 | 85.4 | 71.6 | at least 45 |
 | TIA closed-loop bandwidth (MHz) | 53.6 | 49.3 | 53.4 | at least 30 (project row) |
 | Bias start-up, supplies at 90% to all bias currents within 2% (us) | 3.36 | 4.04 | 2.75 | at most 10 |
@@ -55,6 +58,21 @@ or the flow are not built and stand on signoff/pending.
 | Carry step 31 to 32, bias / modulation, every one of 30 samples (LSB) | 0.68 to 1.25 / 0.76 to 1.34 | | | 0.5 to 1.5 (project rows) |
 | Static error, 3 sigma of 30 samples (%) | -1.99 to 1.65 | | | within 4 |
 | Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.21 to 0.15 | | | within 0.24 (project row) |
+
+The sequencer's rows are taken once, because no analog corner bears on them:
+
+| Row | Figure | Limit |
+|---|---|---|
+| Logic bench, failed checks | 0 | 0 |
+| Reset test, output bits X or Z after reset | 0 | 0 |
+| Routing DRC and antenna violations after the stock flow | 0 | 0 |
+| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.969 / 0.608 | at least 0 |
+| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.438 / 0.113 | at least 0 |
+
+The three planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
+reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
+its units fails stability_er, and a power-phase step that is not halved fails logic_bench. The
+layout fault of signoff/bias_stage.toml fails its LVS.
 
 The burst bench holds the modulation code at 40, which gave 7.89, 7.76 and 7.97 mA of modulation at tt,
 ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The R3 delay run (`make r3`)
@@ -95,7 +113,9 @@ same order on a smaller scale. OUT, OUTB and VSS carry at least 1 um of metal a 
 
 ![bias_stage layout](doc/bias_stage_layout.png)
 
-The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py).
+The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py), which also
+renders the sequencer from the stock flow's GDS. In the CI run above the flow placed the
+sequencer's 665 cells on a 126.0 x 125.1 um die (5,598 um2 of cells and taps, 43% of the core).
 
 Schematic against layout, burst bench, the two output stages' schematics without wire loads
 against their extractions:
@@ -157,11 +177,81 @@ The extinction-ratio lock has 1 dB. We give it these terms:
 The offset term is checked on every mismatch sample of the offset bench (row offset_er), and
 the delay term by `make r3`.
 
+## Real-number model
+
+model/duiker_beam_model.sv holds the plant of both loops in real numbers, around the very
+rtl/sequencer.sv that the transistor benches run. The light follows the laser model of the
+benches (threshold and slope against temperature, the knee, and the aging loss of slope), the
+monitor current is 0.025 A/W of it, and the detection chain integrates the error at TOUT while
+CLK is low, swapped on the data's low half in the extinction-ratio phase, with the TIA's output
+offset added before the swap.
+
+Its parameters come from block runs that the model bench (benches/model.tcl) makes at the same
+corner through signoff's header and netlist, and nothing is cached:
+
+| Parameter | Block run |
+|---|---|
+| Bias and modulation current of every code | each DAC through its output stage into the laser, one DC sweep over the 64 codes (benches/model_dac.spice) |
+| mon_ref's two levels, the TIA's transimpedance and output offset | mon_ref and the TIA at DC (benches/offset_dc.spice) |
+
+The bench then runs the model. It first locks from codes 8 LSB below and 8 LSB above the lock
+point at the corner's temperature. From there the laser temperature runs down to -40 C, up to 85 C
+and back down with the slope aged by 10%, in 5 C steps, with one calibration window at each point
+from the codes of the point before. After each window a 100 MHz burst is evaluated at the codes in
+use. model.power_dev_db is the largest |10 log10(P / 4 mW)| of those bursts and model.er_dev_db
+the largest |ER - 10 dB|. Every point's codes and AT_LIMIT are in the bench's log.
+
+model.agreement_pct is defined as follows. The whole transistor circuit is simulated at each code
+pair that the model locked to (the two locks usually agree), with calibration data at 12.5 MHz, and
+the mean photodiode current is taken over four whole data periods after 160 ns of settling. The
+figure is the model's mean monitor current at those codes less the transistors', in % of the
+transistors'. Where the two locks differ, the larger disagreement is printed.
+
+Records too long for CI come from the model: `make model-records` runs the model bench at each
+corner and then the model in two more modes, for the end-point INL and DNL of both DACs and for
+the number of windows needed from codes 0 and 63 at -40, 25 and 85 C. The records are in
+doc/runs/model_records.txt.
+
+## Sequencer verification and flow
+
+The logic bench (benches/logic_tb.sv, run by benches/logic.tcl) puts rtl/sequencer.sv in closed
+loop with the model's plant in Icarus and checks every decision of every window against the
+plant. Each decision must take three comparator periods, load its codes on the falling edge after
+the strobe and settle for 40 ns, move by the scheduled step in the direction of the plant's error,
+and end each phase on the nearer code. HOLD, INTRST, CALSEL, TXCAL and ERMODE are checked at every
+edge, and no output may be unknown. On top of those checks it runs these cases:
+
+| Case | What it does |
+|---|---|
+| 1 | locks from codes 8 LSB off in all four directions at -40, 25 and 85 C, each within 64 comparator periods to within 5% of mean monitor current and 1 dB of extinction ratio |
+| 2 | stops CLK with CAL, in the ratio phase, during HOLD and before CAL falls |
+| 3 | resets without CLK, after a window and inside one |
+| 4 | runs two windows with CLK stopped between them, with the laser moved from 25 to 85 C |
+| 5 | cuts windows short at several decisions, which must leave the last completed codes |
+| 6 | places targets 1.3 to 2.7 codes from the start, for the nearer-code choice of each phase |
+| 7 | counts strobes, loads and HOLD periods of one window |
+| 8 | holds a code at 0 and at 63 and shortens a trade near bias code 63, for AT_LIMIT |
+| 9 | 40 random targets over temperature, aging, DAC gain and TIA offset, with a fixed seed |
+
+logic.failures counts the failed checks. The reset test (benches/reset_tb.sv) asserts reset at
+power-up with every input unknown, with CLK running and with CLK stopped (low and high), and
+counts the output bits that are X or Z after it (logic.reset_unknowns).
+
+flow/ takes the sequencer through the stock OpenROAD flow for sky130hd: flow/config.mk,
+flow/sequencer.sdc (25 MHz, port budgets from the mean clock arrival, CAL and RST_N bounded to half
+a period) and flow/post_cts.tcl, run by flow/run.tcl as a command bench. The flow repairs at both
+corners (CORNERS = slow fast). The script then reads the routed design's own extraction and times
+it with one Liberty loaded at a time and a 5% derate. The slow Liberty is ss at 1.60 V and -40 C,
+the nearest below the core supply's 1.62 V floor, and the fast one ff at 1.95 V and -40 C.
+flow.violations adds the router's DRC count to the antenna check's. The flow's odb, GDS and logs
+stay in build/flow/.
+
 ## Running it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
-with d_cosim, Icarus Verilog 13, Magic, KLayout, tclsh with tcltest, make, and the sky130A PDK
-under `$PDK_ROOT`.
+with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD with Yosys and the stock flow under
+`$FLOW_HOME`, tclsh with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. The plots need
+gnuplot-nox from Debian, which `make plot-tools` installs.
 
 | Command | What it does |
 |---|---|
@@ -171,6 +261,8 @@ under `$PDK_ROOT`.
 | `make r3` | the R3 delay sensitivity run at tt, recorded in doc/runs/r3_delay.txt |
 | `make crossed` | the crossed-corner runs and the system bench at ss_hot, recorded in doc/runs/crossed.txt |
 | `make layout-png` | the layout pictures in doc/ |
+| `make model-records` | the model bench at each corner, then DAC linearity and windows from the code ends, recorded in doc/runs/model_records.txt |
+| `make plots RUNS=folder` | the datasheet's plots in doc/ from the spec folder of a signoff run (default build/signoff/duiker_beam/spec); `make plot-tools` installs gnuplot-nox first |
 | `bash .ci/run` | what CI runs: installs Tcl and make where missing, builds and runs `make test` with an empty HOME |
 
 `signoff` is the project's sign-off and its last line is the verdict. Only SIGNOFF PASS is signed
@@ -184,6 +276,9 @@ prints at the end, with the reason for each row.
 | Schematics, one block a file | circuit/*.spice, circuit/duiker_beam.spice wires them |
 | Layout of the output stages | layout/mod_stage.tcl, layout/bias_stage.tcl, layout/extract.tcl, scripts/layout.tcl, scripts/merge_fingers.tcl |
 | Sequencer | rtl/sequencer.sv, rtl/sequencer_cosim.sv, benches/sequencer.spice |
+| Real-number model | model/duiker_beam_model.sv, benches/model.tcl, benches/model_sweep.sv, benches/model_dac.spice, benches/model_agreement.spice |
+| Logic bench, reset test and flow | benches/logic_tb.sv, benches/reset_tb.sv, benches/logic.tcl, flow/ |
+| Datasheet and its plots | doc/datasheet.md, scripts/plots.gp, scripts/plots.tcl |
 | Laser and photodiode bench model | benches/vcsel.spice |
 | Testbenches | benches/burst.spice, system.spice, tia.spice, startup.spice, dac.spice, offset.tcl, mod_compliance.spice, bias_compliance.spice |
 | Measurement code and its tests | benches/lib/, tests/test_*.tcl, tests/cases/ |

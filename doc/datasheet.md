@@ -1,0 +1,232 @@
+# duiker-beam datasheet
+
+duiker-beam is a burst-gated VCSEL driver IP for the illuminator of an indirect time-of-flight
+depth sensor, at transistor level on SKY130. It sinks a bias current and a 100 MHz modulation
+current from the laser cathode and gates both with BEN, so that the laser lights for each
+sub-frame within 1.5 ns of the enable edge. Two digital loops closed through the monitor
+photodiode hold the average optical power and the extinction ratio over temperature and laser
+aging. One integrating comparator serves both loops, because the monitor error is swapped in
+polarity by the transmitted data in the extinction-ratio phase.
+
+- Bias 0 to 3.15 mA in 50 uA steps and modulation 0 to 12.6 mA in 200 uA steps, from two 6-bit
+  current DACs on a 10 uA reference
+- Burst-on within 1.49 ns and burst-off within 1.15 ns at every corner
+- Output current held to within 1.1% down to 0.8 V at the pin
+- 4 mW of mean light at 10 dB of extinction ratio, held within 0.04 dB and 0.37 dB from -40 to
+  85 C with 10% of slope aging (model)
+- 1.8 V core, 3.0 to 3.6 V output cascodes, -40 to 85 C
+
+## Block diagram
+
+```
+ DP,DN ─50Ω─►[predriver]──D,DB───────────────►[mod_stage]──► OUT ◄── laser cathode
+                 ▲   └──DATA──┬─►[mon_ref]──► MON          └──► OUTB ◄── dump load
+        TXCAL,CALSEL          │                ▲
+ BEN ─────────►[burst_ctl]────┼──► steering pairs, OUT clamp
+ IREF ─►[bias_gen]─►[dac6 bias]─►[bias_stage]──► OUT, OUTB
+             └─────►[dac6 mod]──► mod_stage tail
+ MON ─►[tia]─►[swap]◄─DATA,ERMODE ─►[integrator]◄─DATA,CLK,HOLD,INTRST ─►[comparator]◄─CLK
+ CLK,RST_N,CAL ─►[sequencer]◄─CMP
+                      └─► BIAS_CODE, MOD_CODE, TXCAL, CALSEL, ERMODE, INTRST, HOLD, LOCKED, AT_LIMIT
+```
+
+The modulation stage steers its tail current between OUT and OUTB with the data, and the bias
+stage sinks a constant current. BEN steers both tails to OUTB rather than switching them off, so
+the mirrors keep their operating point between bursts. The sequencer runs in calibration windows
+only. It drives the laser with a 12.5 MHz square wave through the predriver, reads the
+comparator and writes the two codes.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 1.8 V | core supply and ground |
+| VDDIO | supply | 3.3 V | output cascodes, clamp and their bias |
+| DP, DN | in | 1.8 V | modulation data, 100 ohm differential termination, at least 400 mV peak-to-peak differential, common mode 0.8 to 1.2 V |
+| BEN | in | 1.8 V CMOS | burst enable, high lights the laser |
+| OUT | out | VDDIO | laser cathode, sinks bias plus modulation down to 0.8 V |
+| OUTB | out | VDDIO | dump, sinks the modulation while data is low and both currents while BEN is low |
+| MON | in | 1.8 V | monitor photodiode anode, cathode at VDD |
+| IREF | in | 1.8 V | reference current, 10 uA into the IP |
+| CLK | in | 1.8 V CMOS | 25 MHz comparator and sequencer clock, running in calibration windows |
+| RST_N | in | 1.8 V CMOS | sequencer reset, asserted low asynchronously, released on CLK |
+| CAL | in | 1.8 V CMOS | calibration window, high with BEN high |
+| BIAS_INIT, MOD_INIT | in | 6 bit each | codes loaded at reset |
+| BIAS_CODE, MOD_CODE | out | 6 bit each | codes in use |
+| LOCKED | out | 1 bit | the last window completed its search, cleared when a window starts |
+| AT_LIMIT | out | 1 bit | a phase of the last window ended with a code held at 0 or 63, cleared when a window starts |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| VDDIO | 3.0 | 3.3 | 3.6 | V |
+| Temperature | -40 | 25 | 85 | C |
+| IREF | | 10 | | uA |
+| Data rate of DP, DN | | 100 | | MHz |
+| CLK in a calibration window | | 25 | | MHz |
+| OUT and OUTB | 0.8 | | VDDIO | V |
+
+Every figure below is taken with the laser model of the benches (benches/vcsel.spice): 1.0 mA
+threshold and 0.8 W/A at 25 C, a threshold running from 0.8 mA at -40 C to 1.4 mA at 85 C, a
+slope 15% lower at 85 C, 40 ohm in series, 1 pF across the junction and a 0.5 pF pad, and a
+monitor photodiode of 0.025 A/W with 2 pF. The laser anode and the 50 ohm dump load on OUTB
+return to a supply at VDDIO.
+
+## Electrical characteristics
+
+Minimum and maximum are taken over three corners, and typical is tt:
+
+| Corner | Process | VDD (V) | VDDIO (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 | 3.3 | 25 | typical |
+| ss_cold | ss | 1.62 | 3.0 | -40 | high |
+| ff_hot | ff | 1.98 | 3.6 | 85 | low |
+
+The source column says where each figure comes from. Ext is the whole circuit with the two
+output stages simulated from their extracted layouts and the other blocks from their schematics,
+Sch is the schematic alone, and Model is the real-number model with block parameters of the same
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit 59a7b54 unless its row
+names another run.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| **Output** | | | | | | |
+| Bias DAC full scale | code 63, OUT at 1.5 V | 3.09 | 3.16 | 3.20 | mA | Ext, dac bench |
+| Modulation DAC full scale | code 63, data high, OUT at 1.5 V | 12.35 | 12.62 | 12.78 | mA | Ext, dac bench |
+| Bias DAC step | end points, into the laser | 48.99 | 50.20 | 50.92 | uA | Model records |
+| Modulation DAC step | end points, into the laser | 195.2 | 199.8 | 202.7 | uA | Model records |
+| Integral nonlinearity, bias / modulation | end points, largest magnitude | | 0.16 / 0.15 | 0.29 / 0.26 | LSB | Model records |
+| Differential nonlinearity, bias / modulation | largest magnitude | | 0.12 / 0.12 | 0.18 / 0.17 | LSB | Model records |
+| Carry step, code 31 to 32, bias / modulation | 30 mismatch samples, tt | 0.68 / 0.76 | | 1.25 / 1.34 | LSB | Ext, dac bench |
+| Output current at 0.8 V | both codes at 63, against OUT at 1.5 V | 98.93 | 99.07 | 99.38 | % | Ext, dac bench |
+| Modulation current | code 40, 100 MHz | 7.76 | 7.89 | 7.97 | mA | Ext, burst bench |
+| **Switching** | 100 MHz, modulation code 40, bias at the lock point | | | | | |
+| Burst-on | BEN edge to within 10% of the high level, first high half-period | 1.19 | 1.33 | 1.49 | ns | Ext, burst bench |
+| Burst-off | BEN falling to below 20 uA | 0.92 | 0.98 | 1.15 | ns | Ext, burst bench |
+| Rise time | 20 to 80% | 0.12 | 0.14 | 0.15 | ns | Ext, burst bench |
+| Fall time | 80 to 20% | 0.20 | 0.22 | 0.34 | ns | Ext, burst bench |
+| High pulse width | 5 ns nominal | 4.93 | 4.97 | 5.00 | ns | Ext, burst bench |
+| **Supply** | | | | | | |
+| Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.38 | 1.51 | 1.59 | mA | Ext, burst bench |
+| Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.89 | 10.44 | mA | Ext, burst bench |
+| **Calibration** | | | | | | |
+| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.55 | 0.16 / 0.17 | 0.17 | % | Ext, system bench |
+| Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
+| Burst power after a window, against 4 mW | from codes 8 LSB high | -1.13 | -0.44 | -0.44 | % | Ext, system bench |
+| Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.99 | | 1.65 | % | Ext, offset bench |
+| Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.21 | | 0.15 | dB | Ext, offset bench |
+| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.024 | 0.033 | dB | Model |
+| Extinction ratio over temperature | as above, largest deviation from 10 dB | | 0.35 | 0.37 | dB | Model |
+| Model against transistors | mean monitor current at the model's locked codes | -0.06 | 0.20 | 0.32 | % | Model and Ext |
+| **Monitor TIA** | | | | | | |
+| Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.4 | deg | Sch, tia bench |
+| Closed-loop bandwidth | 2 pF photodiode | 49.3 | 53.6 | 53.6 | MHz | Sch, tia bench |
+| Bias start-up | supplies at 90% to every bias current within 2% | 2.75 | 3.36 | 4.04 | us | Sch, startup bench |
+
+The typical lock figures give both starts (8 LSB high / 8 LSB low). Min and max of a row are the
+extremes over the corners, so a typical value can equal one of them.
+
+## Calibration
+
+A window starts when CAL rises with BEN high and CLK running. From the second rising edge of
+CLK the sequencer drives the laser with a 12.5 MHz square wave (TXCAL through the predriver) and
+makes 18 decisions, each in three comparator periods: one data period is integrated while CLK is
+low, the comparator strobes at its end, and the new code loads on the next falling edge and
+settles for 40 ns. The extinction-ratio phase sets ERMODE, which swaps the error on the data's
+low half, so the integrated error is the difference of the two light levels from their
+references instead of their sum.
+
+| Phase | Decisions | Moves |
+|---|---|---|
+| Average power | 7 | bias by 16, 8, 4, 2, 1, then a nearer-code choice |
+| Extinction ratio | 6 | trades of one modulation step for two bias steps, by 8, 4, 2, 1, then a nearer-code choice |
+| Final bias trim | 5 | bias by 4, 2, 1, then a nearer-code choice |
+
+A nearer-code choice moves one more LSB (or trade) the way the last decision asks, integrates one
+period at each of the two codes with the integrator held (HOLD) in the comparator period between
+them, and keeps the code that the sign of the sum favours.
+
+| Event | Time after CAL rises |
+|---|---|
+| First code load | 4.5 to 5.5 comparator periods, by the phase of CAL to CLK |
+| Search ends, codes committed, LOCKED set | 55.5 to 56.5 comparator periods (56.25 periods, 2.25 us, in the system bench) |
+| CAL may fall | once LOCKED is high; the benches hold it for 64 periods |
+
+The committed codes drive the DACs whenever no search runs. A window cut short keeps the codes of
+the last completed search, with LOCKED low.
+
+## Application notes
+
+### Laser supply and dump load
+The laser anode and the dump load return to one supply. OUT and OUTB must stay at or above 0.8 V
+at the highest current in use, so the supply must exceed 0.8 V plus the laser's drop (the bench
+laser drops 1.5 V at 1 mA and 25 C, plus 40 ohm of series resistance). The dump load should be
+close to the laser's own impedance (the benches use 50 ohm to the laser supply) so that the
+modulation stage's cascodes see the same swing on both sides.
+
+### OUTB while BEN is low
+With BEN low both tails flow in OUTB, so the laser supply still delivers the whole bias and
+modulation current. At the lock point with modulation code 40 this is 9.9 mA (tt), or 33 mW from
+a 3.3 V supply, of which 4.9 mW is in a 50 ohm dump. Keeping the mirrors running is what gives
+the 1.5 ns burst-on. A host that idles for long can load lower codes through a reset, at the cost
+of a calibration window before the next burst.
+
+### Calibration windows and cold start
+A window from codes within the search's reach (31 bias codes, then 15 trades, then 7 bias codes)
+locks in one window. The model swept the laser from -40 to 85 C in 5 C steps with one window per
+step, new and aged by 10%, and stayed within 0.04 dB of power and 0.37 dB of extinction ratio.
+From reset codes far from the lock point a window ends off target without AT_LIMIT, so the host
+must run windows until the codes stop moving. From both codes at 0 or at 63 the model needed:
+
+| Start | -40 C | 25 C | 85 C |
+|---|---|---|---|
+| codes 0 | 3 | 3 | 4 |
+| codes 63 | 3 | 2 | 1 |
+
+These are the windows until the mean monitor current is within 5% and the extinction ratio
+within 1 dB, at all three corners alike (doc/runs/model_records.txt, `make model-records` at
+commit 1f8c37a, whose circuits and sequencer equal those of 59a7b54). Loading BIAS_INIT and
+MOD_INIT near the expected lock point (bias code 40 and modulation code 40 at 25 C) saves them.
+AT_LIMIT is set when a phase keeps a code at 0 or 63 and would have moved further. The laser is
+then outside what the DACs can serve, at that temperature and aging.
+
+## Layout
+
+Both output stages are drawn in Magic from the PDK's device generators, with zero DRC errors and
+an LVS match (signoff/mod_stage.toml and signoff/bias_stage.toml). The sequencer is placed and
+routed by the stock OpenROAD flow for sky130hd (flow/).
+
+| Block | Size (um) | Area (um2) | Notes |
+|---|---|---|---|
+| mod_stage | 559.1 x 133.0 | 74,383 | mostly the 100 pF on VCASN in two MIM banks |
+| bias_stage | 34.2 x 57.0 | 1,949 | |
+| sequencer | 126.0 x 125.1 | 15,765 | 665 cells after synthesis, 5,598 um2 placed at 43% of the core, no routing or antenna violation, worst setup slack 1.97 ns (ss, 1.60 V, -40 C) and hold slack 0.11 ns (ff, 1.95 V, -40 C) with a 5% derate |
+
+The output stages' pictures are made from `make layout` by `make layout-png`, and the
+sequencer's from the GDS of the flow run in the CI run above.
+
+![mod_stage layout](mod_stage_layout.png)
+
+![bias_stage layout](bias_stage_layout.png)
+
+![sequencer layout](sequencer_layout.png)
+
+## Plots
+
+The plots are made by `make plots` (scripts/plots.gp) from the run folders of the CI run above.
+
+![Burst edges](burst_edges.png)
+
+Laser current at the BEN edges at the three corners (burst bench, Ext).
+
+![Calibration window](calibration_window.png)
+
+Codes at each load and laser light through a calibration window at tt from codes 8 LSB high,
+followed by the 100 MHz burst (system bench, Ext).
+
+![Model over temperature](model_temperature.png)
+
+Burst power and extinction ratio after the window at each temperature, for each corner's block
+parameters, with a new laser and one aged by 10% (model bench, Model).
