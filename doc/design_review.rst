@@ -268,6 +268,6 @@ window. Its first runs found one fault in the sequencer.
      - A target beyond the search's reach from the window's start (31 codes, 15 trades, then 7
        codes) ends the window off target with AT_LIMIT low.
      - minor
-     - None in the logic. A window from codes within reach always locks, and a cold start takes
-       more windows, which the datasheet states.
+     - None in the logic. Every window of the logic bench and the model sweep started within
+       reach and locked. A cold start takes more windows, which the datasheet states.
      - ``make model-records`` (windows from codes 0 and 63 at -40, 25 and 85 C)

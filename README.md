@@ -75,8 +75,8 @@ its units fails stability_er, and a power-phase step that is not halved fails lo
 layout fault of signoff/bias_stage.toml fails its LVS.
 
 The burst bench holds the modulation code at 40, which gave 7.89, 7.76 and 7.97 mA of modulation at tt,
-ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The R3 delay run (`make r3`)
-moved the extinction ratio by less than 0.001 dB for 1 ns more delay in mon_ref's DATA path
+ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The R3 delay run (`make r3` on
+commit 59a7b54) moved the extinction ratio by 0.001 dB for 1 ns more delay in mon_ref's DATA path
 (doc/runs/r3_delay.txt).
 
 ### Crossed corners

@@ -123,10 +123,13 @@ names another run.
 | **Monitor TIA** | | | | | | |
 | Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.4 | deg | Sch, tia bench |
 | Closed-loop bandwidth | 2 pF photodiode | 49.3 | 53.6 | 53.6 | MHz | Sch, tia bench |
-| Bias start-up | supplies at 90% to every bias current within 2% | 2.75 | 3.36 | 4.04 | us | Sch, startup bench |
+| Bias start-up | supplies at 90% to every bias current within 2% | 2.75 | 3.36 | 4.04 | us | Ext, startup bench |
 
 The typical lock figures give both starts (8 LSB high / 8 LSB low). Min and max of a row are the
-extremes over the corners, so a typical value can equal one of them.
+extremes over the corners, so a typical value can equal one of them. The rows marked Model records
+come from `make model-records` at commit 1f8c37a (doc/runs/model_records.txt), whose circuits and
+sequencer equal those of 59a7b54. They are the model's DAC tables, which the model bench
+simulates through the output stages into the laser at each corner.
 
 ## Calibration
 
@@ -170,8 +173,8 @@ modulation stage's cascodes see the same swing on both sides.
 With BEN low both tails flow in OUTB, so the laser supply still delivers the whole bias and
 modulation current. At the lock point with modulation code 40 this is 9.9 mA (tt), or 33 mW from
 a 3.3 V supply, of which 4.9 mW is in a 50 ohm dump. Keeping the mirrors running is what gives
-the 1.5 ns burst-on. A host that idles for long can load lower codes through a reset, at the cost
-of a calibration window before the next burst.
+the 1.5 ns burst-on. A host that idles for long can read BIAS_CODE and MOD_CODE, reset with both
+INIT codes at 0, and before the next burst reset again with the codes it read.
 
 ### Calibration windows and cold start
 A window from codes within the search's reach (31 bias codes, then 15 trades, then 7 bias codes)
@@ -183,12 +186,12 @@ must run windows until the codes stop moving. From both codes at 0 or at 63 the 
 | Start | -40 C | 25 C | 85 C |
 |---|---|---|---|
 | codes 0 | 3 | 3 | 4 |
-| codes 63 | 3 | 2 | 1 |
+| codes 63 | 3 | 2 | 1 (2 at ff_hot) |
 
 These are the windows until the mean monitor current is within 5% and the extinction ratio
-within 1 dB, at all three corners alike (doc/runs/model_records.txt, `make model-records` at
-commit 1f8c37a, whose circuits and sequencer equal those of 59a7b54). Loading BIAS_INIT and
-MOD_INIT near the expected lock point (bias code 40 and modulation code 40 at 25 C) saves them.
+within 1 dB, with each corner's block parameters (doc/runs/model_records.txt, `make model-records`
+at commit 1f8c37a, whose circuits and sequencer equal those of 59a7b54). Loading BIAS_INIT and
+MOD_INIT near the expected lock point (codes 38 and 41 at 25 C and tt) saves them.
 AT_LIMIT is set when a phase keeps a code at 0 or 63 and would have moved further. The laser is
 then outside what the DACs can serve, at that temperature and aging.
 
