@@ -233,7 +233,8 @@ X3 come from those crossed runs.
        the mean light low, and the final trim, which reaches 7 LSB, ran out at bias code 43.
      - serious
      - The D1 fix. From the same start the whole circuit, with both output stages extracted,
-       now locks 0.84% low and 0.65 dB low, and from 8 LSB high 0.14% and 0.06 dB low.
+       then locked 0.84% low and 0.65 dB low, and with the L1 fix of the sequencer 0.11% and
+       0.44 dB low. From 8 LSB high it locks 0.13% and 0.06 dB low.
      - ``make crossed`` (system bench at ss_hot from both code offsets, recorded in
        doc/runs/crossed.txt); too long for CI
 

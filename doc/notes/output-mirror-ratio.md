@@ -34,4 +34,6 @@ of saturation, where 10 mV of drain voltage moved the current by about 1%.
   corners (`signoff sim` of the dac bench on the schematic). Code 40 gives 7.89 to 7.95 mA of
   modulation in the burst bench at the three locked corners on the schematic, and 7.76 to 7.97 mA
   with both stages extracted (CI run of f78daf3). With both stages extracted, the
-  whole circuit at ss_hot locks 0.84% and 0.65 dB low from 8 LSB low (`make crossed`).
+  whole circuit at ss_hot locked 0.84% and 0.65 dB low from 8 LSB low (`make crossed` at
+  1b5cb9d), and 0.11% and 0.44 dB low once the sequencer's nearer-code choice was mended
+  (`make crossed` at 133f6b0, doc/notes/nearer-code-switch.md).
