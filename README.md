@@ -234,8 +234,8 @@ edge, and no output may be unknown. On top of those checks it runs these cases:
 | 9 | 40 random targets over temperature, aging, DAC gain and TIA offset, with a fixed seed |
 
 logic.failures counts the failed checks. The reset test (benches/reset_tb.sv) asserts reset at
-power-up with every input unknown, with CLK running and with CLK stopped (low and high), and
-counts the output bits that are X or Z after it (logic.reset_unknowns).
+power-up with CLK and CAL unknown, with CLK running and with CLK stopped (low and
+high), and counts the output bits that are X or Z after it (logic.reset_unknowns).
 
 flow/ takes the sequencer through the stock OpenROAD flow for sky130hd: flow/config.mk,
 flow/sequencer.sdc (25 MHz, port budgets from the mean clock arrival, CAL and RST_N bounded to half
