@@ -23,36 +23,12 @@ rintrst INTRST 0 1k
 rhold HOLD 0 1k
 ipd VDD MON 100u
 
-* CODE BITS THROUGH 1 KOHM
-* Each code is a voltage (one volt a step) that the bit sources decode, so one DC sweep walks
-* every code of a DAC.
+* CODE BITS
 vbcode BCODE 0 0
 vmcode MCODE 0 0
-.func bit(code, k) {floor(code/pow(2, k) + 1e-3) - 2*floor(code/pow(2, k + 1) + 1e-3)}
-bb0 NB0 0 V = v(VDD)*bit(v(BCODE), 0)
-bb1 NB1 0 V = v(VDD)*bit(v(BCODE), 1)
-bb2 NB2 0 V = v(VDD)*bit(v(BCODE), 2)
-bb3 NB3 0 V = v(VDD)*bit(v(BCODE), 3)
-bb4 NB4 0 V = v(VDD)*bit(v(BCODE), 4)
-bb5 NB5 0 V = v(VDD)*bit(v(BCODE), 5)
-bm0 NM0 0 V = v(VDD)*bit(v(MCODE), 0)
-bm1 NM1 0 V = v(VDD)*bit(v(MCODE), 1)
-bm2 NM2 0 V = v(VDD)*bit(v(MCODE), 2)
-bm3 NM3 0 V = v(VDD)*bit(v(MCODE), 3)
-bm4 NM4 0 V = v(VDD)*bit(v(MCODE), 4)
-bm5 NM5 0 V = v(VDD)*bit(v(MCODE), 5)
-rb0 NB0 BC0 1k
-rb1 NB1 BC1 1k
-rb2 NB2 BC2 1k
-rb3 NB3 BC3 1k
-rb4 NB4 BC4 1k
-rb5 NB5 BC5 1k
-rm0 NM0 MC0 1k
-rm1 NM1 MC1 1k
-rm2 NM2 MC2 1k
-rm3 NM3 MC3 1k
-rm4 NM4 MC4 1k
-rm5 NM5 MC5 1k
+.include benches/lib/code_bits.spice
+xbias_bits VDD BCODE BC0 BC1 BC2 BC3 BC4 BC5 code_bits
+xmod_bits VDD MCODE MC0 MC1 MC2 MC3 MC4 MC5 code_bits
 
 * DUT, OUT AND OUTB FORCED
 .include circuit/duiker_beam.spice

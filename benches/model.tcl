@@ -7,6 +7,7 @@ set header [offset::read_file $env(SIGNOFF_HEADER)]
 set cells [offset::read_file $env(SIGNOFF_NETLIST)]
 set top [offset::read_file [file join $root circuit duiker_beam.spice]]
 set vcsel [offset::read_file [file join $root benches vcsel.spice]]
+set code_bits [offset::read_file [file join $root benches lib code_bits.spice]]
 set temperature $env(SIGNOFF_TEMP)
 
 foreach tool {ngspice iverilog vvp} {
@@ -17,7 +18,7 @@ foreach tool {ngspice iverilog vvp} {
 
 # DAC TABLES THROUGH THE OUTPUT STAGES
 set deck [string map [list @FOLDER@ $folder] [offset::read_file [file join $root benches model_dac.spice]]]
-offset::run_ngspice $folder dac_tables [offset::compose "model parameters, DAC tables" $header $cells $top $vcsel $deck]
+offset::run_ngspice $folder dac_tables [offset::compose "model parameters, DAC tables" $header $cells $top $vcsel $code_bits $deck]
 set bias [model::table [file join $folder bias_table.dat] bias_ma]
 set modulation [model::table [file join $folder mod_table.dat] mod_ma]
 
@@ -64,7 +65,7 @@ foreach side {minus plus} {
     set deck [string map [list @BIAS@ [lindex $codes 0] @MOD@ [lindex $codes 1]] \
         [offset::read_file [file join $root benches model_agreement.spice]]]
     set run [offset::run_ngspice $folder agreement_$side \
-        [offset::compose "model agreement, codes [join $codes /]" $header $cells $top $vcsel $deck]]
+        [offset::compose "model agreement, codes [join $codes /]" $header $cells $top $vcsel $code_bits $deck]]
     set transistor_ua [offset::figure $run monitor_ua]
     lappend agreements [model::agreement_pct $model_ua $transistor_ua]
     puts "transistors at [join $codes /]: [format %.3f $transistor_ua] uA"
