@@ -28,7 +28,7 @@ set dc [offset::run_ngspice $folder chain [offset::compose "model parameters, mo
 set reference_low [offset::figure $dc sink_low_ua]
 set reference_high [offset::figure $dc sink_high_ua]
 set tout_zero [offset::figure $dc tout_zero_v]
-set transimpedance [expr {($tout_zero - [offset::figure $dc tout_input_v]) / 10e-6 / 1e3}]
+set transimpedance [expr {[offset::transresistance $dc] / 1e3}]
 set parameters [file join $folder parameters.txt]
 model::write_parameters $parameters $bias $modulation $reference_low $reference_high $transimpedance \
     [expr {1e3 * $tout_zero}]

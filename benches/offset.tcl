@@ -33,7 +33,7 @@ set mon_ref_ua [expr {0.5 * ([offset::figure $dc sink_low_ua] + [offset::figure 
 
 # The TIA offset as the input current that would bring its output back to VCM.
 set tout_zero [offset::figure $dc tout_zero_v]
-set transresistance [expr {($tout_zero - [offset::figure $dc tout_input_v]) / 10e-6}]
+set transresistance [offset::transresistance $dc]
 set tia_ua [expr {1e6 * $tout_zero / $transresistance}]
 
 # BIAS CODE QUANTIZATION

@@ -98,4 +98,17 @@ test decision-middle {a comparator output near mid-rail is an error} -body {
     offset::decision "cmp_v = 0.9\n" 1.8
 } -returnCodes error -match glob -result {*neither*}
 
+# TIA TRANSRESISTANCE
+test transresistance-known {10 uA moving TOUT from 1 mV to -49 mV is 5 kohm} -body {
+    format %.1f [offset::transresistance "tout_zero_v = 0.001\ntout_input_v = -0.049"]
+} -result 5000.0
+
+test transresistance-sign {an output that rises with the input gives a negative figure} -body {
+    format %.1f [offset::transresistance "tout_zero_v = -0.049\ntout_input_v = 0.001"]
+} -result -5000.0
+
+test transresistance-missing {an output without its second point is an error} -body {
+    offset::transresistance "tout_zero_v = 0.001"
+} -returnCodes error -match glob -result {*tout_input_v*}
+
 cleanupTests

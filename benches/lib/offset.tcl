@@ -45,6 +45,12 @@ proc offset::figure {output name} {
     return $value
 }
 
+# The TIA's transresistance in ohm from the printed output of benches/offset_dc.spice, whose
+# input current steps by 10 uA between its two operating points.
+proc offset::transresistance {output} {
+    return [expr {([figure $output tout_zero_v] - [figure $output tout_input_v]) / 10e-6}]
+}
+
 # The comparator's decision, 1 for a positive error, from the printed output level.
 proc offset::decision {output vdd} {
     set level [figure $output cmp_v]
