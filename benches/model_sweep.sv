@@ -174,27 +174,27 @@ module model_sweep;
 
   // DAC LINEARITY
   // End-point INL and DNL of a table through its output stage, in LSB.
+  function automatic real table_ma(input integer which, input integer code);
+    table_ma = which ? model.plant.modulation_ma[code] : model.plant.bias_ma[code];
+  endfunction
+
   task automatic linearity(input string name, input integer which);
     integer index, worst_inl_code, worst_dnl_code;
-    real step, value, previous, inl, dnl, worst_inl, worst_dnl;
+    real step, inl, dnl, worst_inl, worst_dnl;
     begin
-      step = which ? (model.plant.modulation_ma[63] - model.plant.modulation_ma[0]) / 63.0
-                   : (model.plant.bias_ma[63] - model.plant.bias_ma[0]) / 63.0;
+      step = (table_ma(which, 63) - table_ma(which, 0)) / 63.0;
       worst_inl = 0.0;
       worst_dnl = 0.0;
       worst_inl_code = 0;
       worst_dnl_code = 1;
       for (index = 0; index < 64; index = index + 1) begin
-        value = which ? model.plant.modulation_ma[index] : model.plant.bias_ma[index];
-        previous = which ? model.plant.modulation_ma[0] : model.plant.bias_ma[0];
-        inl = (value - previous - index * step) / step;
+        inl = (table_ma(which, index) - table_ma(which, 0) - index * step) / step;
         if (magnitude(inl) > magnitude(worst_inl)) begin
           worst_inl = inl;
           worst_inl_code = index;
         end
         if (index > 0) begin
-          previous = which ? model.plant.modulation_ma[index - 1] : model.plant.bias_ma[index - 1];
-          dnl = (value - previous) / step - 1.0;
+          dnl = (table_ma(which, index) - table_ma(which, index - 1)) / step - 1.0;
           if (magnitude(dnl) > magnitude(worst_dnl)) begin
             worst_dnl = dnl;
             worst_dnl_code = index;
