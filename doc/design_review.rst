@@ -263,8 +263,8 @@ window. Its first runs found one fault in the sequencer.
      - The switch moves one more step the way its decision asks, so the two codes straddle the
        target. AT_LIMIT is set only where the switch could not move, and LOCKED clears at a
        window start (doc/notes/nearer-code-switch.md).
-     - logic bench (79 of 79 locks on the nearest codes, at most 0.37 dB); model rows; lock
-       rows at every corner
+     - logic bench (79 of 79 locks on the nearest codes, at most 0.37 dB, in the CI run of
+       d89ed3a); model rows; lock rows at every corner
    * - L2
      - A target beyond the search's reach from the window's start (31 codes, 15 trades, then 7
        codes) ends the window off target with AT_LIMIT low.

@@ -1,8 +1,8 @@
 # Nearer-code choice between codes on one side of the target
 
 ## Failure
-The logic bench around the model's plant found the final codes one LSB or one trade away from
-the nearest code in a third of its locks. Over 79 locks the bias ended on the nearest code 49
+The logic bench around the model's plant, run on the sequencer of commit d1737a3, found the
+final codes one LSB or one trade away from the nearest code in a third of its locks. Over 79 locks the bias ended on the nearest code 49
 times and the modulation 45 times, and the worst extinction-ratio error was 0.59 dB against the
 0.46 dB that the budget gives quantization. At 25 C on nominal tables a lock from codes 8 LSB
 off ended at 40/40 instead of 40/41 (9.54 dB).
@@ -23,7 +23,7 @@ second window at unchanged conditions could walk off the nearest code in the sam
 - LOCKED clears when a window starts, as AT_LIMIT does, so a window cut short leaves it low.
 
 After the fix the logic bench found the nearest bias and modulation codes in 79 of 79 locks, with
-at most 0.37 dB of extinction-ratio error.
+at most 0.37 dB of extinction-ratio error (logic bench log of the CI run of d89ed3a).
 
 ## Still open
 A target beyond the search's reach from the window's start (31 codes in the power phase, 15
