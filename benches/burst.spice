@@ -44,8 +44,12 @@ xcodes VDD 0 BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 lock_codes mod_fixe
 * DUT
 .include circuit/duiker_beam.spice
 xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
-+ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP duiker_beam
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP SLEEP READY duiker_beam
 ccmp CMP 0 5f
+
+* AWAKE, READY HELD HIGH
+rsleep SLEEP 0 1k
+rready READY VDD 1k
 
 * LASER AND DUMP
 .include benches/vcsel.spice

@@ -33,8 +33,12 @@ xmod_bits VDD MCODE MC0 MC1 MC2 MC3 MC4 MC5 code_bits
 * DUT, OUT AND OUTB FORCED
 .include circuit/duiker_beam.spice
 xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
-+ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP duiker_beam
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP SLEEP READY duiker_beam
 ccmp CMP 0 5f
+
+* AWAKE, READY HELD HIGH
+rsleep SLEEP 0 1k
+rready READY VDD 1k
 vout OUT 0 1.5
 voutb OUTB 0 1.5
 

@@ -8,7 +8,7 @@ vvddio VDDIO 0 {vddio}
 .include circuit/bias_gen.spice
 vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
-xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN bias_gen
+xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN 0 bias_gen
 vidacb IDACB 0 1.0
 vidacm IDACM 0 1.0
 vipre IPRE 0 0.7

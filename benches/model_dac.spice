@@ -30,8 +30,12 @@ xmod_bits VDD MCODE MC0 MC1 MC2 MC3 MC4 MC5 code_bits
 
 * DUT
 xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
-+ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP duiker_beam
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP SLEEP READY duiker_beam
 ccmp CMP 0 5f
+
+* AWAKE, READY HELD HIGH
+rsleep SLEEP 0 1k
+rready READY VDD 1k
 
 * LASER ON OUT, DUMP ON OUTB
 * The laser's own photodiode is tied off, so its light does not reach the TIA at DC.

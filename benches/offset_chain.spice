@@ -5,9 +5,9 @@ vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
 
 * BIAS WITH ITS DAC LOADS
-xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN bias_gen
-xdac_bias VDD 0 IDACB 0 0 0 0 0 0 IBIAS dac6 unit=1
-xdac_mod VDD 0 IDACM 0 0 0 0 0 0 IMOD dac6 unit=2
+xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN 0 bias_gen
+xdac_bias VDD 0 IDACB 0 0 0 0 0 0 IBIAS 0 dac6 unit=1
+xdac_mod VDD 0 IDACM 0 0 0 0 0 0 IMOD 0 dac6 unit=2
 vibias IBIAS 0 0.7
 vimod IMOD 0 0.7
 
@@ -18,7 +18,7 @@ vcalsel CALSELS 0 {vdd}
 rcalsel CALSELS CALSEL 1k
 vdp DP 0 0.8
 vdn DN 0 0.8
-xpredriver VDD 0 DP DN TXCAL CALSEL IPRE D DB DATA predriver
+xpredriver VDD 0 DP DN TXCAL CALSEL IPRE D DB DATA 0 predriver
 cd D 0 1p
 cdb DB 0 1p
 
@@ -31,7 +31,7 @@ bpd VDD MON I = @LOW@+(@HIGH@-@LOW@)*v(LIGHT)/{vdd}
 cpd MON 0 2p
 
 * DETECTION CHAIN
-xmon_ref VDD 0 MON DATA IREF mon_ref
+xmon_ref VDD 0 MON DATA IREF 0 mon_ref
 xtia VDD 0 MON VCM ITIA TOUT tia
 xswap VDD 0 TOUT VCM DATA ERMODE SWP SWN swap
 xintegrator VDD 0 SWP SWN DATA CLK HOLD INTRST IINT INTP INTN integrator

@@ -4,7 +4,7 @@ vvddio VDDIO 0 {vddio}
 vvld VLD 0 {vddio}
 vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
-xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN bias_gen
+xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN 0 bias_gen
 vidacm IDACM 0 1.0
 vipre IPRE 0 0.7
 vitia ITIA 0 0.7
@@ -17,7 +17,7 @@ vb2 B2 0 0
 vb3 B3 0 0
 vb4 B4 0 0
 vb5 B5 0 0
-xdac_bias VDD 0 IDACB B0 B1 B2 B3 B4 B5 IBIAS dac6 unit=1
+xdac_bias VDD 0 IDACB B0 B1 B2 B3 B4 B5 IBIAS 0 dac6 unit=1
 vbon BON 0 {vdd}
 vboff BOFF 0 0
 xbias_stage VDD 0 IBIAS BON BOFF VCASN OUTS OUTB bias_stage

@@ -3,7 +3,7 @@ vvdd VDD 0 {vdd}
 vvddio VDDIO 0 {vddio}
 vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
-xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN bias_gen
+xbias_gen VDD 0 VDDIO IREF IDACB IDACM IPRE ITIA IINT VCM VCASN 0 bias_gen
 vidacb IDACB 0 1.0
 vidacm IDACM 0 1.0
 vipre IPRE 0 0.7
@@ -12,7 +12,7 @@ viint IINT 0 0.7
 * MON_REF AT VCM, BOTH DATA LEVELS
 vdata DATA 0 0
 vmon MON 0 {vdd/2}
-xmon_ref VDD 0 MON DATA IREF mon_ref
+xmon_ref VDD 0 MON DATA IREF 0 mon_ref
 
 * TIA, NO REFERENCE ON ITS INPUT
 iin 0 MONT 0

@@ -41,19 +41,23 @@ rrst RSTS RST_N 50
 vcal CALS 0 PWL(0 0 {tcal} 0 {tcal+tedge} {vdd} {tcal_end} {vdd} {tcal_end+tedge} 0)
 rcal CALS CAL 50
 
+* AWAKE THROUGHOUT
+vsleep SLEEPS 0 0
+rsleep SLEEPS SLEEP 50
+
 * INITIAL CODES, code_offset FROM THE LOCK POINT
 .include benches/lock_codes.spice
 xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={code_offset} aging={aging}
 
 * SEQUENCER
 .include benches/sequencer.spice
-xsequencer VDD 0 CLK RST_N CAL CMP BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5
-+ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 TXCAL CALSEL ERMODE INTRST HOLD LOCKED AT_LIMIT sequencer
+xsequencer VDD 0 CLK RST_N CAL CMP SLEEP BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 TXCAL CALSEL ERMODE INTRST HOLD LOCKED AT_LIMIT READY sequencer
 
 * DUT
 .include circuit/duiker_beam.spice
 xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
-+ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP duiker_beam
++ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP SLEEP READY duiker_beam
 
 * LASER AND DUMP
 .include benches/vcsel.spice

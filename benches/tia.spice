@@ -14,13 +14,13 @@ vddio VDDIO 0 {vddio}
 
 * COPY A, CLOSED LOOP
 iiref_a VDD iref_a 10u
-xbias_gen_a VDD 0 VDDIO iref_a idacb_a idacm_a ipre_a itia_a iint_a vcm_a vcasn_a bias_gen
+xbias_gen_a VDD 0 VDDIO iref_a idacb_a idacm_a ipre_a itia_a iint_a vcm_a vcasn_a 0 bias_gen
 vidacb_a idacb_a 0 1.0
 vidacm_a idacm_a 0 1.0
 vipre_a ipre_a 0 0.7
 ipd_a VDD mon_a dc 181.8u ac 0
 cpd_a mon_a 0 2p
-xref_a VDD 0 mon_a VDD iref_a mon_ref
+xref_a VDD 0 mon_a VDD iref_a 0 mon_ref
 vsupply_a VDD vdd_tia_a 0
 xtia_a vdd_tia_a 0 mon_a vcm_a itia_a tout_a tia
 xswap_a VDD 0 tout_a vcm_a VDD VDD gp_a gn_a swap
@@ -28,7 +28,7 @@ xint_a VDD 0 gp_a gn_a VDD 0 0 VDD iint_a op_a on_a integrator
 
 * COPY B, MON FORCED
 iiref_b VDD iref_b 10u
-xbias_gen_b VDD 0 VDDIO iref_b idacb_b idacm_b ipre_b itia_b iint_b vcm_b vcasn_b bias_gen
+xbias_gen_b VDD 0 VDDIO iref_b idacb_b idacm_b ipre_b itia_b iint_b vcm_b vcasn_b 0 bias_gen
 vidacb_b idacb_b 0 1.0
 vidacm_b idacm_b 0 1.0
 vipre_b ipre_b 0 0.7
@@ -36,14 +36,14 @@ ipd_b VDD mon_b dc 181.8u
 cpd_b mon_b 0 2p
 emon_b mon_fb 0 mon_a 0 1
 vmon_b mon_b mon_fb dc 0 ac 1
-xref_b VDD 0 mon_b VDD iref_b mon_ref
+xref_b VDD 0 mon_b VDD iref_b 0 mon_ref
 xtia_b VDD 0 mon_b vcm_b itia_b tout_b tia
 xswap_b VDD 0 tout_b vcm_b VDD VDD gp_b gn_b swap
 xint_b VDD 0 gp_b gn_b VDD 0 0 VDD iint_b op_b on_b integrator
 
 * COPY C, MON AND TOUT FORCED
 iiref_c VDD iref_c 10u
-xbias_gen_c VDD 0 VDDIO iref_c idacb_c idacm_c ipre_c itia_c iint_c vcm_c vcasn_c bias_gen
+xbias_gen_c VDD 0 VDDIO iref_c idacb_c idacm_c ipre_c itia_c iint_c vcm_c vcasn_c 0 bias_gen
 vidacb_c idacb_c 0 1.0
 vidacm_c idacm_c 0 1.0
 vipre_c ipre_c 0 0.7
@@ -52,7 +52,7 @@ cpd_c mon_c 0 2p
 emon_c mon_fc 0 mon_a 0 1
 vmon_c mon_c mon_fc dc 0 ac 1
 etout_c tout_c 0 tout_a 0 1
-xref_c VDD 0 mon_c VDD iref_c mon_ref
+xref_c VDD 0 mon_c VDD iref_c 0 mon_ref
 xtia_c VDD 0 mon_c vcm_c itia_c tout_c tia
 xswap_c VDD 0 tout_c vcm_c VDD VDD gp_c gn_c swap
 xint_c VDD 0 gp_c gn_c VDD 0 0 VDD iint_c op_c on_c integrator

@@ -1,8 +1,11 @@
-.subckt burst_ctl VDD VSS VDDIO BEN BONM BOFFM BONB BOFFB CLAMPG
+.subckt burst_ctl VDD VSS VDDIO BEN READY BONM BOFFM BONB BOFFB CLAMPG
 
-* INPUT BUFFER
-Xin1n BENB BEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on BEN
+* INPUT GATE
+* BEN passes only while the driver is ready, because a burst on a waking VCASN would overshoot.
+Xin1n BENB BEN NBEN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter width
+Xin1r NBEN READY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the inverter width
 Xin1p BENB BEN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xin1q BENB READY VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 Xin2n BENI BENB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ drives the level shifter and the steering chains
 Xin2p BENI BENB VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 

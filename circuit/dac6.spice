@@ -1,4 +1,4 @@
-.subckt dac6 VDD VSS IREFP B0 B1 B2 B3 B4 B5 IOUT unit=1
+.subckt dac6 VDD VSS IREFP B0 B1 B2 B3 B4 B5 IOUT SLEEP unit=1
 * REFERENCE
 Xref IREFP IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=3.19 as=3.19 pd=14.19 ps=14.19 $ ten unit fingers at 10 uA, about 0.3 V overdrive
 
@@ -39,6 +39,14 @@ Xinvn4 B4N B4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Xinvp4 B4N B4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xinvn5 B5N B5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinvp5 B5N B5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* STANDBY
+* The output is pulled to VSS so that the output-stage mirror turns off at once instead of
+* decaying through its diode.
+Xslpn AWAKE SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+Xslpp AWAKE SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xrefoff IREFP AWAKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sources off while the sink is off
+Xoutoff IOUT SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks under 0.1% of the 1 uA bias LSB at 85 C
 
 * WIRE LOAD
 Cw_iout IOUT VSS 20f $ route to the output-stage mirror

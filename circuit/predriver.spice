@@ -1,4 +1,4 @@
-.subckt predriver VDD VSS DP DN TXCAL CALSEL IPRE D DB DATA
+.subckt predriver VDD VSS DP DN TXCAL CALSEL IPRE D DB DATA SLEEP
 
 * TERMINATION
 XRterm DP DN VSS sky130_fd_pr__res_high_po w=10 l=1.8 $ 100 ohm
@@ -67,6 +67,14 @@ Xdc2n DATA DC1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 p
 Xdc2p DATA DC1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xdd1n DD1 DB1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, matches dc1
 Xdd1p DD1 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* STANDBY
+* With the tails off, the mirror loads and the pairs leak equal currents and would leave OA and
+* OB anywhere, with the squaring inverters conducting. Both are pulled to VDD instead.
+Xslpn awake SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+Xslpp awake SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xoaoff OA awake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 1 fF on OA
+Xoboff OB awake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches oaoff
 
 * WIRE LOADS
 Cw_d D VSS 30f $ wire load estimate

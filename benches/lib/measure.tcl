@@ -128,3 +128,29 @@ proc measure::ratio_db {high low} {
     }
     return [expr {10.0 * log10($high / $low)}]
 }
+
+# BURST-ON FROM AN ENABLE EDGE
+# Turn-on within the first high phase after the enable edge. That phase closes where the settled
+# wave leaves the 90% level, one mean data-to-laser delay (from the last ten falling data edges)
+# after its falling data edge. Where the first phase does not settle, the later phases are tried
+# and the result names the phase that did (0 for the first).
+proc measure::burst_on {t y enable_on data_falls high} {
+    if {[llength $data_falls] < 10} {
+        error "measure: [llength $data_falls] falling data edges after the enable edge, need ten"
+    }
+    set delays {}
+    foreach fall [lrange $data_falls end-9 end] {
+        set leave [first_after [waves::crossings $t $y [expr {0.9 * $high}] fall $fall] $fall]
+        if {$leave ne ""} {lappend delays [expr {$leave - $fall}]}
+    }
+    set delay [average $delays]
+    set phase 0
+    foreach fall $data_falls {
+        set on [turn_on $t $y $enable_on [expr {$fall + $delay - 10e-12}] $high]
+        if {$on ne ""} {
+            return [dict create on $on phase $phase]
+        }
+        incr phase
+    }
+    error "measure: the laser current never settles within 10% after the enable edge"
+}
