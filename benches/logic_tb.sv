@@ -3,23 +3,26 @@
 
 module logic_tb;
 
-  localparam real PERIOD = 40.0;  // 25 MHz
+  localparam real    PERIOD = 40.0;        // 25 MHz
+  localparam integer WAKE_PERIODS = 125;   // 5.0 us
 
   // DESIGN AND PLANT
   reg        clk = 1'b0;
   reg        clock_on = 1'b0;
   reg        rst_n;
   reg        cal;
+  reg        sleep = 1'b0;
   reg  [5:0] bias_init = 6'd0;
   reg  [5:0] mod_init = 6'd0;
   wire [5:0] bias_code, mod_code;
-  wire       cmp, txcal, calsel, ermode, intrst, hold, locked, at_limit;
+  wire       cmp, txcal, calsel, ermode, intrst, hold, locked, at_limit, ready;
 
   sequencer dut (
       .CLK       (clk),
       .RST_N     (rst_n),
       .CAL       (cal),
       .CMP       (cmp),
+      .SLEEP     (sleep),
       .BIAS_INIT (bias_init),
       .MOD_INIT  (mod_init),
       .BIAS_CODE (bias_code),
@@ -30,7 +33,8 @@ module logic_tb;
       .INTRST    (intrst),
       .HOLD      (hold),
       .LOCKED    (locked),
-      .AT_LIMIT  (at_limit)
+      .AT_LIMIT  (at_limit),
+      .READY     (ready)
   );
 
   duiker_beam_plant plant (
@@ -269,7 +273,16 @@ module logic_tb;
   real    last_strobe = -1.0;
   real    last_load = -1.0;
   real    last_cal_fall = -1.0;
+  real    last_cal_rise = -1.0;
   real    last_reset_fall = -1.0;
+  real    last_release = -1.0;
+  real    last_sleep_rise = -1.0;
+  real    last_sleep_fall = -1.0;
+  real    last_ready_rise = -1.0;
+  integer rises_since_release = 0;
+  integer rises_since_wake = 0;
+  reg     status_locked = 1'b0;        // status of the last completed search
+  reg     status_limit = 1'b0;
   real    cal_rise_time = 0.0;
   real    lock_time = 0.0;
   real    hold_rise = 0.0;
@@ -295,6 +308,8 @@ module logic_tb;
     last_rise     = $realtime;
     calsel_before = calsel;
     txcal_before  = txcal;
+    rises_since_release = rises_since_release + 1;
+    rises_since_wake    = rises_since_wake + 1;
     if (watching) begin
       if (cal === 1'b1)
         rises_since_cal = rises_since_cal + 1;
@@ -456,17 +471,24 @@ module logic_tb;
       check(bias_code == expect_bias && mod_code == expect_mod,
             $sformatf("decision %0d loaded %0d/%0d, expected %0d/%0d", decision, bias_code,
                       mod_code, expect_bias, expect_mod));
-      check(at_limit === expected_limit,
-            $sformatf("decision %0d: AT_LIMIT %b, expected %b", decision, at_limit, expected_limit));
       check(ermode === (decision >= 7 && decision <= 12),
             $sformatf("decision %0d: ERMODE %b for the next decision", decision, ermode));
+
+      // Status
+      // Only the commit writes it, with the limits of this pass alone.
       if (decision == 18) begin
         lock_time      = last_fall;
         committed_bias = bias_code;
         committed_mod  = mod_code;
+        status_locked  = 1'b1;
+        status_limit   = expected_limit;
         check(locked === 1'b1, "LOCKED low after the search");
+        check(at_limit === expected_limit,
+              $sformatf("AT_LIMIT %b at the commit, expected %b", at_limit, expected_limit));
       end else begin
-        check(locked === 1'b0, $sformatf("decision %0d: LOCKED %b during the search", decision, locked));
+        check(locked === status_locked && at_limit === status_limit,
+              $sformatf("decision %0d: LOCKED %b AT_LIMIT %b during the search, the last commit left %b %b",
+                        decision, locked, at_limit, status_locked, status_limit));
       end
     end
   endtask
@@ -474,8 +496,17 @@ module logic_tb;
   // Outputs between decisions and outside windows
   task automatic check_quiet;
     begin
-      check((^{bias_code, mod_code, txcal, calsel, ermode, intrst, hold, locked, at_limit}) !== 1'bx,
+      check((^{bias_code, mod_code, txcal, calsel, ermode, intrst, hold, locked, at_limit, ready}) !== 1'bx,
             "an output is unknown");
+      check(locked === status_locked && at_limit === status_limit,
+            $sformatf("LOCKED %b AT_LIMIT %b, the last commit left %b %b", locked, at_limit,
+                      status_locked, status_limit));
+      if (sleep === 1'b1)
+        check(ready === 1'b0, "READY high with SLEEP high");
+      if (ready !== 1'b1)
+        check(calsel === 1'b0 && txcal === 1'b0 && ermode === 1'b0 && hold === 1'b0 && intrst === 1'b1,
+              $sformatf("CALSEL %b TXCAL %b ERMODE %b HOLD %b INTRST %b with READY low", calsel,
+                        txcal, ermode, hold, intrst));
       if (calsel === 1'b1)
         check(cal === 1'b1, "CALSEL high with CAL low");
       if (!window_open)
@@ -489,7 +520,8 @@ module logic_tb;
   always @(posedge calsel) if (watching) begin
     check(cal === 1'b1 && rises_since_cal == 2 && $realtime == last_rise,
           $sformatf("CALSEL rose %0d CLK rising edges after CAL", rises_since_cal));
-    check(at_limit === 1'b0, "AT_LIMIT still high when the window opened");
+    check(ready === 1'b1 && last_cal_rise > last_ready_rise,
+          "a window opened without a CAL rising edge seen with READY high");
     window_open        = 1'b1;
     rises_since_strobe = 0;
     measured           = 0;
@@ -497,12 +529,12 @@ module logic_tb;
   end
 
   always @(negedge calsel) if (watching) begin
-    check($realtime == last_cal_fall || $realtime == last_reset_fall, "CALSEL fell with CAL high");
+    check(cut_now() || $realtime == last_reset_fall, "CALSEL fell with CAL high");
     window_open = 1'b0;
   end
 
   always @(bias_code or mod_code) if (watching && rst_n === 1'b1)
-    check(($realtime == last_fall && load_edge && window_open) || $realtime == last_cal_fall,
+    check(($realtime == last_fall && load_edge && window_open) || cut_now(),
           $sformatf("codes changed to %0d/%0d away from a load edge", bias_code, mod_code));
 
   always @(posedge hold) if (watching) begin
@@ -515,31 +547,71 @@ module logic_tb;
 
   always @(negedge hold) if (watching)
     check(($realtime == last_rise && $realtime - hold_rise == PERIOD)
-          || $realtime == last_cal_fall || $realtime == last_reset_fall,
+          || cut_now() || $realtime == last_reset_fall,
           $sformatf("HOLD high for %0.1f ns", $realtime - hold_rise));
 
   always @(intrst) if (watching && rst_n === 1'b1)
-    check($realtime == last_rise || $realtime == last_fall || $realtime == last_cal_fall,
+    check($realtime == last_rise || $realtime == last_fall || cut_now(),
           "INTRST changed away from a CLK edge");
 
   always @(txcal) if (watching && rst_n === 1'b1)
-    check($realtime == last_rise || $realtime == last_cal_fall, "TXCAL changed away from a CLK rising edge");
+    check($realtime == last_rise || cut_now(), "TXCAL changed away from a CLK rising edge");
 
   always @(ermode) if (watching && rst_n === 1'b1)
-    check(($realtime == last_fall && load_edge) || $realtime == last_cal_fall,
+    check(($realtime == last_fall && load_edge) || cut_now(),
           "ERMODE changed away from a load edge");
 
   always @(locked) if (watching && rst_n === 1'b1)
-    check($realtime == last_fall
-          && ((locked === 1'b1 && load_edge && decisions == 18)
-              || (locked === 1'b0 && cal === 1'b1 && !window_open)),
-          "LOCKED changed other than at the end of a search or a window start");
+    check($realtime == last_fall && locked === 1'b1 && load_edge && decisions == 18,
+          "LOCKED changed other than at the commit of a search");
 
   always @(at_limit) if (watching && rst_n === 1'b1)
-    check($realtime == last_fall
-          && ((at_limit === 1'b1 && load_edge && pick_at(decisions))
-              || (at_limit === 1'b0 && cal === 1'b1 && !window_open)),
-          "AT_LIMIT changed other than at a nearer-code choice or a window start");
+    check($realtime == last_fall && load_edge && decisions == 18,
+          "AT_LIMIT changed other than at the commit of a search");
+
+  // RESET AND STANDBY
+  // A reset clears the status. READY follows the reset release by two CLK rising edges, or ends
+  // the wake count that starts when SLEEP falls. Every SLEEP edge of the bench lies between CLK
+  // edges, so the count must be exact.
+  always @(negedge rst_n) begin
+    last_reset_fall = $realtime;
+    status_locked   = 1'b0;
+    status_limit    = 1'b0;
+  end
+
+  always @(posedge rst_n) begin
+    last_release        = $realtime;
+    rises_since_release = 0;
+  end
+
+  always @(posedge sleep)
+    last_sleep_rise = $realtime;
+
+  always @(negedge sleep) begin
+    last_sleep_fall  = $realtime;
+    rises_since_wake = 0;
+  end
+
+  always @(posedge ready) if (watching) begin
+    last_ready_rise = $realtime;
+    check(sleep === 1'b0 && rst_n === 1'b1, "READY rose with SLEEP high or in reset");
+    check($realtime == last_rise, "READY rose away from a CLK rising edge");
+    if (last_sleep_fall > last_release)
+      check(rises_since_wake == WAKE_PERIODS,
+            $sformatf("READY rose %0d CLK rising edges after SLEEP fell", rises_since_wake));
+    else
+      check(rises_since_release == 2,
+            $sformatf("READY rose %0d CLK rising edges after the reset release", rises_since_release));
+  end
+
+  always @(negedge ready) if (watching)
+    check($realtime == last_sleep_rise || $realtime == last_reset_fall,
+          "READY fell without SLEEP or a reset");
+
+  // A window cut short by CAL falling or SLEEP rising
+  function automatic bit cut_now();
+    cut_now = ($realtime == last_cal_fall || $realtime == last_sleep_rise);
+  endfunction
 
   // CLOCK AND WINDOW CONTROL
   task automatic stop_clock;
@@ -575,6 +647,7 @@ module logic_tb;
         picked_mod[phase]  = -1;
       end
       cal_rise_time = $realtime;
+      last_cal_rise = $realtime;
       cal = 1'b1;
     end
   endtask
@@ -612,6 +685,68 @@ module logic_tb;
       @(posedge clk);
       #7;
       drop_cal;
+    end
+  endtask
+
+  // SLEEP rises with or without a clock. Like CAL falling, it must end any search at once, and
+  // the codes and status of the last completed search must stay.
+  task automatic enter_sleep;
+    begin
+      sleep         = 1'b1;
+      window_open   = 1'b0;
+      half_measured = 1'b0;
+      load_expected = 1'b0;
+      settling      = 1'b0;
+      #0.1;
+      check(ready === 1'b0, "READY high after SLEEP rose");
+      check(calsel === 1'b0 && intrst === 1'b1 && txcal === 1'b0 && ermode === 1'b0 && hold === 1'b0,
+            $sformatf("search state after SLEEP rose: CALSEL %b INTRST %b TXCAL %b ERMODE %b HOLD %b",
+                      calsel, intrst, txcal, ermode, hold));
+      check(bias_code == committed_bias && mod_code == committed_mod,
+            $sformatf("codes %0d/%0d after SLEEP rose, last completed %0d/%0d", bias_code, mod_code,
+                      committed_bias, committed_mod));
+      check(locked === status_locked && at_limit === status_limit,
+            $sformatf("LOCKED %b AT_LIMIT %b after SLEEP rose, the last commit left %b %b", locked,
+                      at_limit, status_locked, status_limit));
+    end
+  endtask
+
+  // SLEEP falls 13 ns after a CLK rising edge, and READY must follow within the wake count.
+  task automatic leave_sleep;
+    begin
+      if (clock_on) begin
+        @(posedge clk);
+        #13;
+      end
+      sleep = 1'b0;
+      wait_ready;
+    end
+  endtask
+
+  task automatic wait_ready;
+    integer rises;
+    begin
+      for (rises = 0; rises < WAKE_PERIODS + 5 && ready !== 1'b1; rises = rises + 1) begin
+        @(posedge clk);
+        #1;
+      end
+      check(ready === 1'b1, $sformatf("READY low %0d CLK periods after SLEEP fell", rises));
+    end
+  endtask
+
+  // No window may open for a while with CAL high.
+  task automatic expect_no_window(input integer periods, input string when);
+    integer rises;
+    bit     opened;
+    begin
+      opened = 1'b0;
+      for (rises = 0; rises < periods; rises = rises + 1) begin
+        @(posedge clk);
+        #1;
+        if (calsel !== 1'b0 || window_open)
+          opened = 1'b1;
+      end
+      check(cal === 1'b1 && !opened, $sformatf("a window opened %0s", when));
     end
   endtask
 
@@ -668,9 +803,9 @@ module logic_tb;
       #50;
       check(bias_code === bias_init && mod_code === mod_init,
             $sformatf("codes %0d/%0d in reset, INIT %0d/%0d", bias_code, mod_code, bias_init, mod_init));
-      check({txcal, calsel, ermode, intrst, hold, locked, at_limit} === 7'b0001000,
-            $sformatf("TXCAL CALSEL ERMODE INTRST HOLD LOCKED AT_LIMIT %b in reset",
-                      {txcal, calsel, ermode, intrst, hold, locked, at_limit}));
+      check({txcal, calsel, ermode, intrst, hold, locked, at_limit, ready} === 8'b00010000,
+            $sformatf("TXCAL CALSEL ERMODE INTRST HOLD LOCKED AT_LIMIT READY %b in reset",
+                      {txcal, calsel, ermode, intrst, hold, locked, at_limit, ready}));
       committed_bias = bias_init;
       committed_mod  = mod_init;
       expected_limit = 1'b0;
@@ -679,6 +814,7 @@ module logic_tb;
       start_clock;
       repeat (4) @(posedge clk);
       check(bias_code === bias_init && mod_code === mod_init, "codes after reset release");
+      check(ready === ~sleep, $sformatf("READY %b after reset release with SLEEP %b", ready, sleep));
     end
   endtask
 
@@ -855,8 +991,8 @@ module logic_tb;
     $display("  reset after a window: codes %0d/%0d, LOCKED %b, AT_LIMIT %b", bias_code, mod_code,
              locked, at_limit);
     check(bias_code === 6'd17 && mod_code === 6'd45, "INIT codes not on the pins in reset");
-    check({txcal, calsel, ermode, intrst, hold, locked, at_limit} === 7'b0001000,
-          $sformatf("flags in reset %b", {txcal, calsel, ermode, intrst, hold, locked, at_limit}));
+    check({txcal, calsel, ermode, intrst, hold, locked, at_limit, ready} === 8'b00010000,
+          $sformatf("flags in reset %b", {txcal, calsel, ermode, intrst, hold, locked, at_limit, ready}));
     #100;
     bias_init = 6'd45;
     mod_init  = 6'd44;
@@ -866,8 +1002,8 @@ module logic_tb;
     committed_bias = 45;
     committed_mod  = 44;
     #500;
-    check(bias_code === 6'd45 && mod_code === 6'd44 && locked === 1'b0 && at_limit === 1'b0,
-          "codes or flags after reset release without CLK");
+    check(bias_code === 6'd45 && mod_code === 6'd44 && locked === 1'b0 && at_limit === 1'b0
+          && ready === 1'b0, "codes or flags after reset release without CLK");
 
     // Reset in a window with CLK stopped and CAL high.
     start_clock;
@@ -881,8 +1017,8 @@ module logic_tb;
     $display("  reset in a window, CAL high: codes %0d/%0d, CALSEL %b, ERMODE %b, INTRST %b",
              bias_code, mod_code, calsel, ermode, intrst);
     check(bias_code === 6'd45 && mod_code === 6'd44, "INIT codes not on the pins in reset");
-    check({txcal, calsel, ermode, intrst, hold, locked, at_limit} === 7'b0001000,
-          $sformatf("flags in reset %b", {txcal, calsel, ermode, intrst, hold, locked, at_limit}));
+    check({txcal, calsel, ermode, intrst, hold, locked, at_limit, ready} === 8'b00010000,
+          $sformatf("flags in reset %b", {txcal, calsel, ermode, intrst, hold, locked, at_limit, ready}));
     window_open = 1'b0;
     #200;
     drop_cal;
@@ -1055,8 +1191,8 @@ module logic_tb;
     close_window;
 
     // AT_LIMIT
-    // Each DAC fault is followed by a window with the fault mostly undone, which must clear the
-    // flag at its start and lock.
+    // Each DAC fault is followed by a window with the fault mostly undone. The flag must stay
+    // high through that window and clear at its commit.
     begin_case("8 AT_LIMIT with a code held at a limit");
     // Bias DAC at 75% of its full scale, 85 C and 10% aging: bias wanted beyond 63.
     nominal_plant;
@@ -1072,7 +1208,11 @@ module logic_tb;
           "bias not held at 63 with AT_LIMIT");
     close_window;
     set_dacs(1.0, 0.0, 1.0, 0.0);
-    run_window;
+    open_window;
+    wait_loads(17, 60);
+    $display("  next window before its commit: LOCKED %b, AT_LIMIT %b", locked, at_limit);
+    check(locked === 1'b1 && at_limit === 1'b1, "status of the window before not kept up to the commit");
+    wait_search;
     check_lock("85 C aged, nominal DACs, next window");
     close_window;
 
@@ -1156,6 +1296,355 @@ module logic_tb;
       check_lock($sformatf("trial %0d, %0.1f C, aging %0.3f", trial, plant.temperature, plant.aging));
       close_window;
     end
+
+    // READY AGAINST SLEEP
+    begin_case("10 READY against SLEEP");
+    nominal_plant;
+    find_lock(lock_bias, lock_mod);
+    reset_to(lock_bias + 8, lock_mod - 8);
+    run_window;
+    check_lock("25 C");
+    close_window;
+
+    // CLK running: READY falls with SLEEP and rises at the last edge of the count.
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (50) @(posedge clk);
+    #13;
+    sleep = 1'b0;
+    repeat (WAKE_PERIODS - 1) @(posedge clk);
+    #1;
+    check(ready === 1'b0, "READY high before the wake count ended");
+    @(posedge clk);
+    #1;
+    check(ready === 1'b1, "READY low at the end of the wake count");
+    $display("  CLK running: READY rose %0d CLK rising edges after SLEEP fell", rises_since_wake);
+
+    // SLEEP rises again within the count, which starts over when it falls.
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (20) @(posedge clk);
+    #13;
+    sleep = 1'b0;
+    repeat (WAKE_PERIODS / 2) @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (5) @(posedge clk);
+    leave_sleep;
+    $display("  second SLEEP within the count: READY rose %0d CLK rising edges after the last fall",
+             rises_since_wake);
+
+    // SLEEP falls with CLK stopped, so the count starts at the first edge.
+    stop_clock;
+    enter_sleep;
+    #2000;
+    sleep = 1'b0;
+    #2000;
+    check(ready === 1'b0, "READY high after SLEEP fell with CLK stopped");
+    start_clock;
+    wait_ready;
+    $display("  SLEEP fell with CLK stopped: READY rose %0d CLK rising edges after CLK started",
+             rises_since_wake);
+
+    // SLEEP falls 3 ns after a falling edge.
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (10) @(posedge clk);
+    @(negedge clk);
+    #3;
+    sleep = 1'b0;
+    wait_ready;
+    run_window;
+    check_lock("25 C after the wake counts");
+    close_window;
+
+    // CAL THROUGH SLEEP
+    begin_case("11 CAL held high through SLEEP");
+    nominal_plant;
+    find_lock(lock_bias, lock_mod);
+    reset_to(lock_bias, lock_mod);
+    run_window;
+    check_lock("25 C");
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    plant.temperature = 85.0;
+    repeat (20) @(posedge clk);
+    leave_sleep;
+    expect_no_window(20, "when READY rose with CAL held high");
+    close_window;
+    run_window;
+    check_lock("85 C, CAL raised again after SLEEP");
+
+    // The same with CLK stopped through the standby.
+    stop_clock;
+    enter_sleep;
+    plant.temperature = 25.0;
+    #3000;
+    start_clock;
+    leave_sleep;
+    expect_no_window(20, "when READY rose with CAL held high and CLK stopped in SLEEP");
+    close_window;
+    run_window;
+    check_lock("25 C, CAL raised again after SLEEP with CLK stopped");
+    close_window;
+
+    // CAL WHILE NOT READY
+    begin_case("12 CAL rising while READY is low");
+    nominal_plant;
+    plant.temperature = -40.0;
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (10) @(posedge clk);
+    #13;
+    sleep = 1'b0;
+    repeat (60) @(posedge clk);
+    #7;
+    raise_cal;
+    wait_ready;
+    expect_no_window(20, "for a CAL rising edge within the wake count");
+    close_window;
+
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (10) @(posedge clk);
+    #7;
+    raise_cal;
+    repeat (10) @(posedge clk);
+    leave_sleep;
+    expect_no_window(20, "for a CAL rising edge in SLEEP");
+    close_window;
+    run_window;
+    check_lock("-40 C, CAL raised again with READY high");
+    close_window;
+
+    // SLEEP INSIDE A WINDOW
+    // The window before ends at the bias limit, so its status differs from what the cut windows
+    // would have committed.
+    begin_case("13 SLEEP inside a window");
+    nominal_plant;
+    plant.temperature = 85.0;
+    plant.aging = 0.1;
+    set_dacs(0.75, 0.0, 1.0, 0.0);
+    find_lock(lock_bias, lock_mod);
+    reset_to(50, lock_mod);
+    run_window;
+    check(locked === 1'b1 && at_limit === 1'b1 && bias_code == 63, "no lock at the bias limit before the cuts");
+    close_window;
+    set_dacs(1.0, 0.0, 1.0, 0.0);
+    held_bias = committed_bias;
+    held_mod  = committed_mod;
+
+    // Power phase, CAL taken low in SLEEP.
+    open_window;
+    wait_loads(3, 20);
+    #20;
+    $display("  SLEEP in the power phase: working codes %0d/%0d", bias_code, mod_code);
+    enter_sleep;
+    repeat (10) @(posedge clk);
+    #7;
+    drop_cal;
+    leave_sleep;
+
+    // Ratio phase, CAL high through SLEEP.
+    open_window;
+    wait_loads(9, 40);
+    #20;
+    $display("  SLEEP in the ratio phase: ERMODE %b, working codes %0d/%0d", ermode, bias_code, mod_code);
+    enter_sleep;
+    leave_sleep;
+    expect_no_window(5, "after SLEEP cut a window with CAL high");
+    close_window;
+
+    // HOLD high, CLK stopped high.
+    open_window;
+    wait_strobes(12, 50);
+    #4;
+    clock_on = 1'b0;
+    check(hold === 1'b1 && clk === 1'b1, "HOLD low after the ratio phase switch strobe");
+    $display("  SLEEP during HOLD, CLK stopped high: codes %0d/%0d", bias_code, mod_code);
+    enter_sleep;
+    #1000;
+    drop_cal;
+    start_clock;
+    leave_sleep;
+
+    // After the last strobe, before the commit.
+    open_window;
+    wait_strobes(18, 70);
+    #4;
+    $display("  SLEEP after the last strobe: codes %0d/%0d", bias_code, mod_code);
+    enter_sleep;
+    repeat (5) @(posedge clk);
+    #7;
+    drop_cal;
+    leave_sleep;
+    check(bias_code == held_bias && mod_code == held_mod && locked === 1'b1 && at_limit === 1'b1,
+          $sformatf("cut windows left %0d/%0d, LOCKED %b, AT_LIMIT %b, not %0d/%0d, 1, 1", bias_code,
+                    mod_code, locked, at_limit, held_bias, held_mod));
+    run_window;
+    check_lock("85 C aged, nominal DACs, after the cut windows");
+    close_window;
+
+    // SLEEP AT RESET
+    begin_case("14 SLEEP at reset");
+    nominal_plant;
+    find_lock(lock_bias, lock_mod);
+    reset_to(lock_bias - 8, lock_mod + 8);
+    run_window;
+    check_lock("25 C");
+    close_window;
+
+    // SLEEP high before the reset and after its release, CLK running.
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (3) @(posedge clk);
+    #7;
+    rst_n     = 1'b0;
+    bias_init = lock_bias + 8;
+    mod_init  = lock_mod - 8;
+    #0.1;
+    check(bias_code === bias_init && mod_code === mod_init && {locked, at_limit, ready} === 3'b000,
+          "codes or flags in reset with SLEEP high");
+    committed_bias = bias_init;
+    committed_mod  = mod_init;
+    repeat (3) @(posedge clk);
+    #7;
+    rst_n = 1'b1;
+    repeat (WAKE_PERIODS + 20) @(posedge clk);
+    #1;
+    check(ready === 1'b0 && bias_code === bias_init && mod_code === mod_init,
+          "READY or codes after a reset released with SLEEP high");
+    leave_sleep;
+    $display("  SLEEP high through a reset: READY rose %0d CLK rising edges after SLEEP fell",
+             rises_since_wake);
+    run_window;
+    check_lock("25 C after a reset in SLEEP");
+    close_window;
+
+    // SLEEP falls within the reset, CLK running: READY rises with the reset release.
+    @(posedge clk);
+    #7;
+    enter_sleep;
+    repeat (2) @(posedge clk);
+    #7;
+    rst_n     = 1'b0;
+    bias_init = lock_bias + 8;
+    mod_init  = lock_mod + 8;
+    committed_bias = bias_init;
+    committed_mod  = mod_init;
+    repeat (3) @(posedge clk);
+    #13;
+    sleep = 1'b0;
+    repeat (3) @(posedge clk);
+    #7;
+    rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #1;
+    check(ready === 1'b1, "READY low two edges after a reset in which SLEEP fell");
+
+    // CAL raised in the reset must wait for its next rising edge.
+    @(posedge clk);
+    #7;
+    rst_n = 1'b0;
+    #20;
+    raise_cal;
+    #20;
+    rst_n = 1'b1;
+    expect_no_window(20, "for a CAL rising edge in reset");
+    close_window;
+    run_window;
+    check_lock("25 C after SLEEP fell within the reset");
+    close_window;
+
+    // SLEEP high at a reset with no CLK, released without CLK, then SLEEP falls before CLK runs.
+    stop_clock;
+    enter_sleep;
+    rst_n     = 1'b0;
+    bias_init = lock_bias - 8;
+    mod_init  = lock_mod - 8;
+    committed_bias = bias_init;
+    committed_mod  = mod_init;
+    #200;
+    rst_n = 1'b1;
+    #200;
+    check((^{bias_code, mod_code, txcal, calsel, ermode, intrst, hold, locked, at_limit, ready}) !== 1'bx,
+          "an output is unknown after a reset without CLK in SLEEP");
+    check(bias_code === bias_init && mod_code === mod_init && {locked, at_limit, ready} === 3'b000,
+          "codes or flags after a reset without CLK in SLEEP");
+    sleep = 1'b0;
+    #500;
+    check(ready === 1'b0, "READY high with CLK stopped after SLEEP fell");
+    start_clock;
+    wait_ready;
+    $display("  reset without CLK in SLEEP: READY rose %0d CLK rising edges after SLEEP fell",
+             rises_since_wake);
+
+    // SLEEP falls within a reset without CLK.
+    stop_clock;
+    enter_sleep;
+    rst_n     = 1'b0;
+    bias_init = lock_bias + 8;
+    mod_init  = lock_mod + 8;
+    committed_bias = bias_init;
+    committed_mod  = mod_init;
+    #200;
+    sleep = 1'b0;
+    #200;
+    rst_n = 1'b1;
+    #200;
+    check(ready === 1'b0 && bias_code === bias_init && mod_code === mod_init,
+          "READY or codes after a reset without CLK");
+    start_clock;
+    repeat (2) @(posedge clk);
+    #1;
+    check(ready === 1'b1, "READY low two edges after a reset without CLK in which SLEEP fell");
+    run_window;
+    check_lock("25 C after SLEEP fell within a reset without CLK");
+    close_window;
+
+    // LONG STANDBY
+    // The window before ends at bias code 0 with AT_LIMIT, and 200 us of SLEEP with CLK stopped
+    // must leave codes and status as they were.
+    begin_case("15 long standby with CLK stopped");
+    nominal_plant;
+    set_dacs(1.0, 2.0, 1.0, 0.0);
+    find_lock(lock_bias, lock_mod);
+    reset_to(6, lock_mod);
+    run_window;
+    check(locked === 1'b1 && at_limit === 1'b1 && bias_code == 0, "no lock at bias code 0 before the standby");
+    close_window;
+    held_bias = bias_code;
+    held_mod  = mod_code;
+    stop_clock;
+    enter_sleep;
+    for (index = 0; index < 20; index = index + 1) begin
+      #10_000;
+      check(bias_code == held_bias && mod_code == held_mod && locked === 1'b1 && at_limit === 1'b1
+            && ready === 1'b0 && calsel === 1'b0 && txcal === 1'b0 && ermode === 1'b0
+            && hold === 1'b0 && intrst === 1'b1,
+            $sformatf("after %0d us of standby: codes %0d/%0d, LOCKED %b, AT_LIMIT %b, READY %b",
+                      10 * (index + 1), bias_code, mod_code, locked, at_limit, ready));
+    end
+    sleep = 1'b0;
+    #1000;
+    check(ready === 1'b0, "READY high with CLK stopped after SLEEP fell");
+    start_clock;
+    wait_ready;
+    check(bias_code == held_bias && mod_code == held_mod && locked === 1'b1 && at_limit === 1'b1,
+          "codes or status changed across the standby");
+    $display("  after 200 us of standby: codes %0d/%0d, LOCKED %b, AT_LIMIT %b", bias_code, mod_code,
+             locked, at_limit);
+    set_dacs(1.0, 0.5, 1.0, 0.0);
+    run_window;
+    check_lock("0.5 mA standing, after the standby");
+    close_window;
 
     $display("\nfinal bias on the nearest code in %0d of %0d locks, modulation in %0d", bias_nearest,
              locks_judged, mod_nearest);

@@ -5,45 +5,62 @@ module reset_tb;
 
   localparam real PERIOD = 40.0;
 
-  // DESIGN AND PLANT
+  // DESIGNS AND PLANTS
+  // One sequencer is awake and one in standby, both driven alike.
   reg        clk;
   reg        clock_on = 1'b0;
   reg        rst_n;
   reg        cal;
   reg  [5:0] bias_init = 6'd33;
   reg  [5:0] mod_init = 6'd21;
-  wire [5:0] bias_code, mod_code;
-  wire       cmp, txcal, calsel, ermode, intrst, hold, locked, at_limit;
+  wire [5:0] bias_code [0:1];
+  wire [5:0] mod_code [0:1];
+  wire       cmp [0:1];
+  wire       txcal [0:1];
+  wire       calsel [0:1];
+  wire       ermode [0:1];
+  wire       intrst [0:1];
+  wire       hold [0:1];
+  wire       locked [0:1];
+  wire       at_limit [0:1];
+  wire       ready [0:1];
 
-  sequencer dut (
-      .CLK       (clk),
-      .RST_N     (rst_n),
-      .CAL       (cal),
-      .CMP       (cmp),
-      .BIAS_INIT (bias_init),
-      .MOD_INIT  (mod_init),
-      .BIAS_CODE (bias_code),
-      .MOD_CODE  (mod_code),
-      .TXCAL     (txcal),
-      .CALSEL    (calsel),
-      .ERMODE    (ermode),
-      .INTRST    (intrst),
-      .HOLD      (hold),
-      .LOCKED    (locked),
-      .AT_LIMIT  (at_limit)
-  );
+  genvar level;
+  generate
+    for (level = 0; level < 2; level = level + 1) begin : standby
+      sequencer dut (
+          .CLK       (clk),
+          .RST_N     (rst_n),
+          .CAL       (cal),
+          .CMP       (cmp[level]),
+          .SLEEP     (level == 1),
+          .BIAS_INIT (bias_init),
+          .MOD_INIT  (mod_init),
+          .BIAS_CODE (bias_code[level]),
+          .MOD_CODE  (mod_code[level]),
+          .TXCAL     (txcal[level]),
+          .CALSEL    (calsel[level]),
+          .ERMODE    (ermode[level]),
+          .INTRST    (intrst[level]),
+          .HOLD      (hold[level]),
+          .LOCKED    (locked[level]),
+          .AT_LIMIT  (at_limit[level]),
+          .READY     (ready[level])
+      );
 
-  duiker_beam_plant plant (
-      .CLK       (clk),
-      .BIAS_CODE (bias_code),
-      .MOD_CODE  (mod_code),
-      .TXCAL     (txcal),
-      .CALSEL    (calsel),
-      .ERMODE    (ermode),
-      .INTRST    (intrst),
-      .HOLD      (hold),
-      .CMP       (cmp)
-  );
+      duiker_beam_plant plant (
+          .CLK       (clk),
+          .BIAS_CODE (bias_code[level]),
+          .MOD_CODE  (mod_code[level]),
+          .TXCAL     (txcal[level]),
+          .CALSEL    (calsel[level]),
+          .ERMODE    (ermode[level]),
+          .INTRST    (intrst[level]),
+          .HOLD      (hold[level]),
+          .CMP       (cmp[level])
+      );
+    end
+  endgenerate
 
   // CLK is unknown until it first runs, and keeps its level when it stops.
   always #(PERIOD / 2.0) if (clock_on) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
@@ -52,18 +69,20 @@ module reset_tb;
   integer unknowns = 0;
 
   task automatic count_unknowns(input string when);
-    reg [18:0] outputs;
-    integer    bit_index, found;
-    begin
-      outputs = {bias_code, mod_code, txcal, calsel, ermode, intrst, hold, locked, at_limit};
+    reg [19:0] outputs;
+    integer    sleep, bit_index, found;
+    for (sleep = 0; sleep < 2; sleep = sleep + 1) begin
+      outputs = {bias_code[sleep], mod_code[sleep], txcal[sleep], calsel[sleep], ermode[sleep],
+                 intrst[sleep], hold[sleep], locked[sleep], at_limit[sleep], ready[sleep]};
       found = 0;
-      for (bit_index = 0; bit_index < 19; bit_index = bit_index + 1)
+      for (bit_index = 0; bit_index < 20; bit_index = bit_index + 1)
         if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz)
           found = found + 1;
       unknowns = unknowns + found;
-      $display("%0s: BIAS_CODE %b MOD_CODE %b TXCAL %b CALSEL %b ERMODE %b INTRST %b HOLD %b LOCKED %b AT_LIMIT %b, %0d unknown",
-               when, bias_code, mod_code, txcal, calsel, ermode, intrst, hold, locked, at_limit,
-               found);
+      $display("%0s, SLEEP %0d: BIAS_CODE %b MOD_CODE %b TXCAL %b CALSEL %b ERMODE %b INTRST %b HOLD %b LOCKED %b AT_LIMIT %b READY %b, %0d unknown",
+               when, sleep, bias_code[sleep], mod_code[sleep], txcal[sleep], calsel[sleep],
+               ermode[sleep], intrst[sleep], hold[sleep], locked[sleep], at_limit[sleep],
+               ready[sleep], found);
     end
   endtask
 
@@ -103,6 +122,10 @@ module reset_tb;
     repeat (4) @(posedge clk);
     #5;
     count_unknowns("after release with CAL high");
+    cal = 1'b0;
+    @(posedge clk);
+    #7;
+    cal = 1'b1;
     repeat (70) @(posedge clk);
     #5;
     count_unknowns("after a search");
@@ -128,6 +151,12 @@ module reset_tb;
     #0.1;
     count_unknowns("after release with CLK stopped and CAL high");
     clock_on = 1'b1;
+    repeat (4) @(posedge clk);
+    #7;
+    cal = 1'b0;
+    @(posedge clk);
+    #7;
+    cal = 1'b1;
     repeat (70) @(posedge clk);
     @(posedge clk);
     #5;

@@ -172,6 +172,7 @@ module duiker_beam_model (
       .RST_N     (RST_N),
       .CAL       (CAL),
       .CMP       (cmp),
+      .SLEEP     (1'b0),
       .BIAS_INIT (BIAS_INIT),
       .MOD_INIT  (MOD_INIT),
       .BIAS_CODE (BIAS_CODE),
@@ -182,7 +183,8 @@ module duiker_beam_model (
       .INTRST    (intrst),
       .HOLD      (hold),
       .LOCKED    (LOCKED),
-      .AT_LIMIT  (AT_LIMIT)
+      .AT_LIMIT  (AT_LIMIT),
+      .READY     ()
   );
 
   duiker_beam_plant plant (

@@ -6,6 +6,7 @@ module sequencer (
     input  wire       RST_N,
     input  wire       CAL,
     input  wire       CMP,
+    input  wire       SLEEP,
     input  wire [5:0] BIAS_INIT,
     input  wire [5:0] MOD_INIT,
     output wire [5:0] BIAS_CODE,
@@ -16,7 +17,8 @@ module sequencer (
     output wire       INTRST,
     output reg        HOLD,
     output reg        LOCKED,
-    output reg        AT_LIMIT
+    output reg        AT_LIMIT,
+    output reg        READY
 );
 
   // SCHEDULE
@@ -30,6 +32,9 @@ module sequencer (
 
   localparam [4:0] LAST_SLOT = 5'd17;
   localparam [5:0] CODE_MAX  = 6'd63;
+
+  localparam integer WAKE_PERIODS = 125;  // 5.0 us at 25 MHz
+  localparam [6:0]   WAKE_LAST    = WAKE_PERIODS - 1;
 
   function automatic [1:0] phase_of(input [4:0] slot);
     if (slot <= 5'd6)
@@ -64,17 +69,58 @@ module sequencer (
 
   // RESET RELEASE
   reg reset_meta;
-  reg ready;
+  reg released;
 
   always @(posedge CLK or negedge RST_N)
     if (!RST_N)
-      {reset_meta, ready} <= 2'b00;
+      {reset_meta, released} <= 2'b00;
     else
-      {reset_meta, ready} <= {1'b1, reset_meta};
+      {reset_meta, released} <= {1'b1, reset_meta};
+
+  // WAKE-UP
+  // A reset released with SLEEP low leaves the driver ready, because the host holds RST_N low
+  // until the biases are up. After any SLEEP that lasts past the release, READY waits for
+  // WAKE_PERIODS rising CLK edges from SLEEP's asynchronous release. Only bit 0 of the count can
+  // rise at the first edge, so a metastable release costs at most one more edge and never makes
+  // READY early.
+  reg       reset_awake;  // no SLEEP since the reset release
+  reg [6:0] wake_count;
+
+  always @(posedge RST_N or posedge SLEEP)
+    if (SLEEP)
+      reset_awake <= 1'b0;
+    else
+      reset_awake <= 1'b1;
+
+  always @(posedge CLK or posedge SLEEP)
+    if (SLEEP)
+      wake_count <= 7'd0;
+    else if (wake_count != WAKE_LAST)
+      wake_count <= wake_count + 7'd1;
+
+  wire ready_clear_n = RST_N & ~SLEEP;
+
+  always @(posedge CLK or negedge ready_clear_n)
+    if (!ready_clear_n)
+      READY <= 1'b0;
+    else
+      READY <= reset_meta & (reset_awake | wake_count == WAKE_LAST);
+
+  // CAL EDGE
+  // Only a CAL rising edge seen while READY is high arms the window, so CAL held high through
+  // standby or raised during the wake count starts nothing until it falls and rises again.
+  reg cal_armed;
+
+  always @(posedge CAL or negedge READY)
+    if (!READY)
+      cal_armed <= 1'b0;
+    else
+      cal_armed <= 1'b1;
 
   // Search state is cleared while CAL is low, so a window that lost its clock
-  // before CAL fell still leaves the sequencer ready for the next one.
-  wire search_clear_n = CAL & ready;
+  // before CAL fell still leaves the sequencer ready for the next one. SLEEP
+  // clears it through READY, which aborts a window at once.
+  wire search_clear_n = CAL & READY & cal_armed;
 
   // WINDOW
   reg cal_meta;
@@ -196,7 +242,7 @@ module sequencer (
   // Codes load on the falling edge that reads CMP and have 40 ns to settle
   // before the next integration starts.
   always @(negedge CLK)
-    if (!ready) begin
+    if (!released) begin
       bias_working   <= BIAS_INIT;
       mod_working    <= MOD_INIT;
       bias_committed <= BIAS_INIT;
@@ -231,15 +277,19 @@ module sequencer (
 
   // FALLING-EDGE CONTROLS
   reg reset_after_fall;  // falling-edge half of INTRST
+  reg pass_limit;        // a phase of this pass ended at a limit
 
   always @(negedge CLK or negedge search_clear_n)
     if (!search_clear_n) begin
       reset_after_fall <= 1'b1;
       ERMODE           <= 1'b0;
+      pass_limit       <= 1'b0;
     end else begin
       reset_after_fall <= outside_measure & ~HOLD;
       if (comparing)
         ERMODE <= (phase_of(slot + 5'd1) == PHASE_RATIO);
+      if (comparing && kind == KIND_PICK && ended_at_limit)
+        pass_limit <= 1'b1;
     end
 
   // INTRST is the AND of a rising-edge and a falling-edge flop. Only one of
@@ -247,24 +297,23 @@ module sequencer (
   assign INTRST = outside_measure & reset_after_fall;
 
   // STATUS
-  always @(negedge CLK or negedge ready)
-    if (!ready) begin
+  // Only the commit of a search writes the status, so a window cut short keeps that of the last
+  // completed one.
+  wire committing = comparing && kind == KIND_PICK && slot == LAST_SLOT;
+
+  always @(negedge CLK or negedge released)
+    if (!released) begin
       LOCKED   <= 1'b0;
       AT_LIMIT <= 1'b0;
-    end else if (starting) begin
-      LOCKED   <= 1'b0;
-      AT_LIMIT <= 1'b0;
-    end else if (comparing) begin
-      if (kind == KIND_PICK && ended_at_limit)
-        AT_LIMIT <= 1'b1;
-      if (slot == LAST_SLOT)
-        LOCKED <= 1'b1;
+    end else if (committing) begin
+      LOCKED   <= 1'b1;
+      AT_LIMIT <= pass_limit | ended_at_limit;
     end
 
   // OUTPUTS
   // The init pins drive the codes directly while reset is held, because the
   // code registers only load them on a clock edge.
-  assign BIAS_CODE = !ready ? BIAS_INIT : window ? bias_working : bias_committed;
-  assign MOD_CODE  = !ready ? MOD_INIT  : window ? mod_working  : mod_committed;
+  assign BIAS_CODE = !released ? BIAS_INIT : window ? bias_working : bias_committed;
+  assign MOD_CODE  = !released ? MOD_INIT  : window ? mod_working  : mod_committed;
 
 endmodule
