@@ -34,6 +34,13 @@ if {![file readable [file join $::env(FLOW_HOME) Makefile]]} {
     fail "no flow Makefile in $::env(FLOW_HOME)"
 }
 
+# The leakage is taken from the kit's hottest fast Liberty, which the flow itself does not use.
+set leakage_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ff_100C_1v95.lib]
+set leakage_volts 1.95
+if {![file readable $leakage_lib]} {
+    fail "cannot read the leakage Liberty $leakage_lib"
+}
+
 set config [file join $root flow config.mk]
 set sdc [file join $root flow sequencer.sdc]
 set work [file join $root build flow]
@@ -153,9 +160,18 @@ report_worst_slack -min -digits 4
     dict set slack hold $corner [figure "$corner hold slack" {flow_report::worst_slack $text min}]
 }
 
+# LEAKAGE
+set text [openroad_session leakage [subst {
+read_db [list $odb]
+read_liberty [list $leakage_lib]
+report_power -digits 6
+}]]
+set leakage [figure "leakage" {flow_report::leakage_ua $text $leakage_volts}]
+
 # FIGURES
 puts "violations = [expr {$drc + $antennas}]"
 foreach corner {slow fast} {
     puts "setup_slack_${corner}_ns = [dict get $slack setup $corner]"
     puts "hold_slack_${corner}_ns = [dict get $slack hold $corner]"
 }
+puts "leakage_ua = [format %.4g $leakage]"

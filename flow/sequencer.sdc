@@ -32,10 +32,12 @@ set_output_delay {*}$outside -max 8 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# CAL and RST_N have no phase to CLK. They clear registers whose release is synchronised, and
-# CAL gates CALSEL, so both are bounded to half a period with no hold check. Their input delay
-# only gives the bound a start.
-set async_inputs [get_ports {CAL RST_N}]
+# CAL, RST_N and SLEEP have no phase to CLK. They clear registers whose release is synchronised,
+# and CAL gates CALSEL, so all three are bounded to half a period with no hold check. Their input
+# delay only gives the bound a start. CAL and RST_N also clock one flop each (the CAL edge and
+# the reset's wake flag). Those stay untimed, because their outputs settle while the CLK-domain
+# logic that reads them is still held or synchronising.
+set async_inputs [get_ports {CAL RST_N SLEEP}]
 set_input_delay 0 -clock CLK $async_inputs
 set_max_delay 20 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs

@@ -65,6 +65,34 @@ test slack-missing {a log without the report is an error} -body {
     flow_report::worst_slack [case flow_antenna.log] min
 } -returnCodes error -match glob -result {*no min slack*}
 
+# LEAKAGE
+# 5.85 uW of leakage in the Total row, against 3.9 uW in the first row and other figures in the
+# other columns.
+test leakage-known {Total row's leakage over the supply} -body {
+    set current [flow_report::leakage_ua [case flow_power.log] 1.95]
+    expr {abs($current - 3.0) < 1e-9}
+} -result 1
+
+test leakage-garbled {a mangled leakage value is an error} -body {
+    flow_report::leakage_ua [case flow_power_garbled.log] 1.95
+} -returnCodes error -match glob -result {*not a number*}
+
+test leakage-no-report {a log without the power report is an error} -body {
+    flow_report::leakage_ua [case flow_sta.log] 1.95
+} -returnCodes error -match glob -result {*0 power reports*}
+
+test leakage-no-total {a report cut before its Total row is an error} -body {
+    flow_report::leakage_ua [case flow_power_no_total.log] 1.95
+} -returnCodes error -match glob -result {*0 Total rows*}
+
+test leakage-zero {no leakage means no cell was bound} -body {
+    flow_report::leakage_ua [string map {5.850000e-06 0.000000e+00} [case flow_power.log]] 1.95
+} -returnCodes error -match glob -result {*no cell was bound*}
+
+test leakage-supply {the supply must be positive} -body {
+    flow_report::leakage_ua [case flow_power.log] 0
+} -returnCodes error -match glob -result {*positive voltage*}
+
 test read-missing {a missing file is an error} -body {
     flow_report::read_file [file join [temporaryDirectory] no_such_report.rpt]
 } -returnCodes error -match glob -result {*no report file*}

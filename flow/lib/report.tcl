@@ -69,3 +69,32 @@ proc flow_report::worst_slack {text side} {
     }
     return $worst
 }
+
+# LEAKAGE
+# The Total row of report_power, read by the column names of its header. A zero means the
+# library bound no cell, so it is an error like a missing table.
+proc flow_report::leakage_ua {text volts} {
+    if {![string is double -strict $volts] || $volts <= 0} {
+        error "supply must be a positive voltage, not $volts"
+    }
+    set headers [regexp -all -inline -line {^Group\s+Internal\s+Switching\s+Leakage\s+Total\s*$} $text]
+    if {[llength $headers] != 1} {
+        error "[llength $headers] power reports in the log, expected one"
+    }
+    set rows [regexp -all -inline -line {^Total\s+.*$} $text]
+    if {[llength $rows] != 1} {
+        error "[llength $rows] Total rows in the power report, expected one"
+    }
+    set fields [regexp -all -inline {\S+} [lindex $rows 0]]
+    if {[llength $fields] != 6} {
+        error "garbled Total row: \"[lindex $rows 0]\""
+    }
+    set leakage [lindex $fields 3]
+    if {![regexp {^[-+]?\d+(\.\d*)?([eE][-+]?\d+)?$} $leakage]} {
+        error "leakage power is not a number: $leakage"
+    }
+    if {$leakage <= 0} {
+        error "leakage power is $leakage W, so no cell was bound to the library"
+    }
+    return [expr {$leakage / $volts * 1e6}]
+}
