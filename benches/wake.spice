@@ -4,11 +4,12 @@ duiker-beam wake bench
 .options method=gear maxord=2
 
 * PARAMETERS
-* The circuit starts in standby with VCASN discharged and BEN high. SLEEP falls between CLK
-* edges, READY rises 125 rising CLK edges later and lets the burst through, and the data source
-* starts four periods before so that a rising data edge meets READY.
+* The circuit runs awake with the sequencer in reset, which gives the final bias currents, then
+* enters standby long enough to discharge VCASN, with BEN high throughout. SLEEP falls between
+* CLK edges, READY rises 125 rising CLK edges later and lets the burst through, and the data
+* source starts four periods before so that a rising data edge meets READY.
 .param tbit=5n tedge=200p tclk=40n
-.param trst=50n twake=200n tdata=5140.4n tstop=5500n
+.param tsleep=300n trst=400n twake=1290n tdata=6220.3n tstop=6600n
 .param vcm=0.8 vswing=0.2
 .param aging=0
 
@@ -34,12 +35,10 @@ vclk CLKS 0 PULSE(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 rclk CLKS CLK 50
 
 * RESET, CALIBRATION IDLE, STANDBY
-* The DC value of SLEEP is the awake level, so the operating point before the transient gives
-* the final bias currents; the transient starts in standby.
 vrst RSTS 0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})
 rrst RSTS RST_N 50
 rcal CAL 0 50
-vsleep SLEEPS 0 DC 0 PWL(0 {vdd} {twake} {vdd} {twake+tedge} 0)
+vsleep SLEEPS 0 PWL(0 0 {tsleep} 0 {tsleep+tedge} {vdd} {twake} {vdd} {twake+tedge} 0)
 rsleep SLEEPS SLEEP 50
 
 * CODES AT THE LOCK POINT, LOADED AT RESET
@@ -66,22 +65,6 @@ xdump OUTB VLD dump
 .control
 set num_threads=1
 save v(ild) v(sleep) v(ready) v(dp) v(dn) v(xdut.vcasn) @m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtia.xtail1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xintegrator.xtaila1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id] @m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id]
-
-* FINAL BIAS CURRENTS, AWAKE
-op
-let dac_bias = abs(@m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id])
-let dac_mod = abs(@m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id])
-let tia_tail = abs(@m.xdut.xtia.xtail1.msky130_fd_pr__nfet_01v8[id])
-let integrator_tail = abs(@m.xdut.xintegrator.xtaila1.msky130_fd_pr__nfet_01v8[id])
-let mon_ref_unit = abs(@m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id])
-let predriver_tail = abs(@m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id])
-let vcasn_replica = abs(@m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id])
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata wake_final.dat dac_bias dac_mod tia_tail integrator_tail mon_ref_unit predriver_tail vcasn_replica
-
-* WAKE FROM STANDBY
 run
 let dac_bias = abs(@m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id])
 let dac_mod = abs(@m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id])
@@ -91,6 +74,9 @@ let mon_ref_unit = abs(@m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id])
 let predriver_tail = abs(@m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id])
 let vcasn_replica = abs(@m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id])
 let vcasn = v(xdut.vcasn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 wrdata wake.dat v(ild) v(sleep) v(ready) v(dp) v(dn) vcasn dac_bias dac_mod tia_tail integrator_tail mon_ref_unit predriver_tail vcasn_replica
 .endc
 .end

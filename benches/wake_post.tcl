@@ -1,8 +1,6 @@
 source [file join [file dirname [info script]] lib wake.tcl]
 
-set folder [expr {[llength $argv] ? [lindex $argv 0] : $env(SIGNOFF_DIR)}]
-set data [waves::read [file join $folder wake.dat]]
-set finals [wake::read_finals [file join $folder wake_final.dat]]
+set data [waves::bench_record wake.dat $argv]
 set t [waves::column $data time]
 set end [lindex $t end]
 set laser [waves::column $data v(ild)]
@@ -10,19 +8,34 @@ set sleep [waves::column $data v(sleep)]
 set ready [waves::column $data v(ready)]
 set differential [waves::difference $data v(dp) v(dn)]
 set threshold [expr {0.5 * [waves::max_in $t $sleep [lindex $t 0] $end]}]
+set currents {dac_bias dac_mod tia_tail integrator_tail mon_ref_unit predriver_tail vcasn_replica}
 
-# WAKE AND READY
-set sleep_off [lindex [waves::crossings $t $sleep $threshold fall] 0]
+# STANDBY AND WAKE
+set sleep_on [lindex [waves::crossings $t $sleep $threshold rise] 0]
+if {$sleep_on eq ""} {
+    error "wake: SLEEP does not rise in the record"
+}
+set sleep_off [lindex [waves::crossings $t $sleep $threshold fall $sleep_on] 0]
 if {$sleep_off eq ""} {
-    error "wake: SLEEP does not fall in the record"
+    error "wake: SLEEP does not fall after it rises"
 }
 set ready_on [lindex [waves::crossings $t $ready $threshold rise $sleep_off] 0]
 if {$ready_on eq ""} {
     error "wake: READY does not rise after SLEEP falls"
 }
 
+# FINAL VALUES
+# The record starts awake from the operating point, with the sequencer in reset so that no
+# burst runs, and the mean over the 200 ns before SLEEP rises is each current's final value.
+if {$sleep_on < 250e-9} {
+    error "wake: SLEEP rises after only [expr {$sleep_on * 1e9}] ns awake"
+}
+set finals [wake::window_means $t $data $currents [expr {$sleep_on - 200e-9}] $sleep_on]
+set vcasn [waves::column $data vcasn]
+puts [format "vcasn_at_wake_v = %.4f" [waves::value_at $t $vcasn $sleep_off]]
+
 # BIAS CURRENTS WITHIN 2%
-# Final values come from the awake operating point. The currents must have settled half a data
+# The currents must have settled against their final values half a data
 # bit before the first data edge, shortly before READY, because the data moves the tails through
 # the input pairs and mon_ref, and the burst that READY lets through kicks VCASN and its replica.
 set data_on [lindex [waves::crossings $t $differential 0 rise $sleep_off] 0]
@@ -59,4 +72,4 @@ puts [format "high_ma = %.4f" $high]
 set peak [waves::max_in $t $laser $sleep_off $end]
 puts [format "laser_peak_pct = %.3f" [expr {100.0 * $peak / $high}]]
 puts [format "laser_before_ready_ma = %.4f" [waves::max_in $t $laser $sleep_off $ready_on]]
-puts [format "vcasn_at_ready_v = %.4f" [waves::value_at $t [waves::column $data vcasn] $ready_on]]
+puts [format "vcasn_at_ready_v = %.4f" [waves::value_at $t $vcasn $ready_on]]

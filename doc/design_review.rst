@@ -272,3 +272,64 @@ window. Its first runs found one fault in the sequencer.
      - None in the logic. Every window of the logic bench and the model sweep started within
        reach and locked. A cold start takes more windows, which the datasheet states.
      - ``make model-records`` (windows from codes 0 and 63 at -40, 25 and 85 C)
+
+Standby and data rates
+----------------------
+
+The plan for standby, the 20 to 200 MHz data range and acquisition from any code was read
+against the built design by hand, and the signed-off design was read with its CI waveforms and
+with burst and system runs at conditions that CI does not use. This table holds the findings
+that bear on standby and on the burst path. The findings on acquisition (M1, M4, M8 and V1) are
+not built yet and stand on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M2
+     - CAL is level-sensitive. With CAL held high through SLEEP and CLK running, a window
+       opens two CLK periods after SLEEP falls, on a dark laser with VCASN still rising. Every
+       power decision then says low, bias goes to 63 and the pass commits over the good codes.
+     - serious
+     - A window starts only on a CAL rising edge seen while READY is high. A flop clocked by
+       CAL and cleared while READY is low records that edge, and the search state clears while
+       it is low.
+     - logic bench cases 11 and 12 (CAL held through SLEEP, CAL raised while not ready)
+   * - M3
+     - The wake takes about 4.5 to 5 us, not 1.7 us: after the slew of 100 pF at 100 uA the
+       replica approaches its final value with a 0.6 us time constant.
+     - serious
+     - The wake bench confirmed it (about 4.0 us at tt with the 100 uA replica). The replica
+       now runs at 300 uA at the same density, and the IREF line stays biased in standby with
+       mon_ref's two branches switched off instead (doc/notes/vcasn-wake.md).
+     - rows wake_time at every corner and crossed corner
+   * - M5
+     - A window clears LOCKED and AT_LIMIT when it starts, so a window cut short by SLEEP
+       leaves LOCKED low on good codes.
+     - minor
+     - Status changes only when a pass commits: LOCKED is set and AT_LIMIT takes the limits
+       met in that pass. A reset clears both.
+     - logic bench case 13 (SLEEP inside a window) and its check that the status moves only
+       at a commit or a reset
+   * - M6
+     - With BEN high during the wake, the mirror gates rise to the DAC's compliance while
+       VCASN is below the cascodes' threshold, and the laser current overshoots by about half
+       as VCASN passes 1 V.
+     - minor
+     - burst_ctl takes BEN only while READY is high. READY rises 125 CLK periods (5 us) after
+       SLEEP falls, after the wake limit.
+     - rows wake_overshoot (at most 110% of the settled high level) and wake_burst_on, every
+       corner and crossed corner
+   * - M7
+     - A VCASN held on its 100 pF leaks toward VDDIO through the replica PMOS and would put
+       the core devices under the cascodes near 2.6 V.
+     - minor
+     - VCASN is pulled to VSS in standby, and the VDDIO mirror gate is tied to VDDIO through
+       its own level shifter so that the pull-down carries no current.
+     - standby bench, which prints VCASN and the four cascode sources at the end of 3 us of
+       standby

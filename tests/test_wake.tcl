@@ -2,8 +2,6 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. benches lib wake.tcl]
 
-set cases [file join [file dirname [info script]] cases]
-
 proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
 }
@@ -48,23 +46,23 @@ proc laser {first_rise first_level} {
     return [list $t $y $falls]
 }
 
-# OPERATING-POINT RECORD
-test finals-known {names and values of one operating-point row} -body {
-    set finals [wake::read_finals [file join $cases wake_final.dat]]
-    list [dict get $finals dac_bias] [dict get $finals vcasn_replica]
-} -result {1.0e-05 1.0e-04}
+# FINAL VALUES
+test means-known {window means of a ramp and a constant} -body {
+    set t {0.0 1e-6 2e-6}
+    set data [dict create time $t ramp {0.0 1e-5 2e-5} flat {3e-5 3e-5 3e-5}]
+    set means [wake::window_means $t $data {ramp flat} 1e-6 2e-6]
+    list [near [dict get $means ramp] 1.5e-5 1e-12] [near [dict get $means flat] 3e-5 1e-12]
+} -result {1 1}
 
-test finals-garbled {a value that is not a number fails} -body {
-    wake::read_finals [file join $cases wake_final_garbled.dat]
-} -returnCodes error -match glob -result {*not a number*}
+test means-missing {a current missing from the record fails} -body {
+    set t {0.0 1e-6}
+    wake::window_means $t [dict create time $t] {gone} 0.0 1e-6
+} -returnCodes error -match glob -result {*no vector gone*}
 
-test finals-missing {a missing record fails} -body {
-    wake::read_finals [file join $cases no_such_record.dat]
-} -returnCodes error -match glob -result {*no operating-point record*}
-
-test finals-transient {a record of many rows is not an operating point} -body {
-    wake::read_finals [file join $cases small.dat]
-} -returnCodes error -match glob -result {*expected names and one row*}
+test means-empty {a window of no length fails} -body {
+    set t {0.0 1e-6}
+    wake::window_means $t [dict create time $t flat {1.0 1.0}] {flat} 1e-6 1e-6
+} -returnCodes error -match glob -result {*empty window*}
 
 # SETTLING
 # A first-order approach enters 2% at tau ln 50 after it starts.

@@ -2,31 +2,17 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval wake {}
 
-# OPERATING-POINT RECORD
-# wrdata of an operating point writes the names and one row of values, the scale first.
-proc wake::read_finals {path} {
-    if {![file readable $path]} {
-        error "wake: no operating-point record $path"
+# FINAL VALUES
+# Trapezoidal mean of each named column over [from, to], as a dict.
+proc wake::window_means {t data names from to} {
+    if {![llength $names]} {
+        error "wake: no currents named"
     }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {[llength $lines] != 2} {
-        error "wake: $path holds [llength $lines] lines, expected names and one row"
+    set means [dict create]
+    foreach name $names {
+        dict set means $name [waves::mean $t [waves::column $data $name] $from $to]
     }
-    set names [string tolower [regexp -all -inline {\S+} [lindex $lines 0]]]
-    set values [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength $names] < 2 || [llength $names] != [llength $values]} {
-        error "wake: $path has [llength $names] names and [llength $values] values"
-    }
-    set finals [dict create]
-    foreach name [lrange $names 1 end] value [lrange $values 1 end] {
-        if {![string is double -strict $value]} {
-            error "wake: $path value of $name is not a number: $value"
-        }
-        dict set finals $name $value
-    }
-    return $finals
+    return $means
 }
 
 # SETTLING

@@ -15,12 +15,13 @@ then moves the light levels apart while the mean current above threshold stays f
  DP,DN ─50Ω─►[predriver]──D,DB───────────────►[mod_stage]──► OUT ◄── laser cathode
                  ▲   └──DATA──┬─►[mon_ref]──► MON          └──► OUTB ◄── dump load
         TXCAL,CALSEL          │                ▲
- BEN ─────────►[burst_ctl]────┼──► steering pairs, OUT clamp
+ BEN,READY ───►[burst_ctl]────┼──► steering pairs, OUT clamp
  IREF ─►[bias_gen]─►[dac6 bias]─►[bias_stage]──► OUT, OUTB
              └─────►[dac6 mod]──► mod_stage tail
  MON ─►[tia]─►[swap]◄─DATA,ERMODE ─►[integrator]◄─DATA,CLK,HOLD,INTRST ─►[comparator]◄─CLK
- CLK,RST_N,CAL ─►[sequencer]◄─CMP
-                      └─► BIAS_CODE, MOD_CODE, TXCAL, CALSEL, ERMODE, INTRST, HOLD, LOCKED, AT_LIMIT
+ SLEEP ─► every bias branch, dac6 outputs, mon_ref
+ CLK,RST_N,CAL,SLEEP ─►[sequencer]◄─CMP
+                      └─► BIAS_CODE, MOD_CODE, TXCAL, CALSEL, ERMODE, INTRST, HOLD, LOCKED, AT_LIMIT, READY
 ```
 
 The core runs from VDD (1.62 to 1.98 V) on 1.8 V devices. The output cascodes, the clamp and the
@@ -146,11 +147,13 @@ The Sch columns come from `signoff sim signoff/duiker_beam.toml burst --schemati
 | RST_N, CAL | in | 1.8 V CMOS | sequencer reset (asynchronous assert) and calibration window |
 | BIAS_INIT, MOD_INIT | in | 6 bit each | codes loaded at reset |
 | BIAS_CODE, MOD_CODE | out | 6 bit each | codes in use |
-| LOCKED, AT_LIMIT | out | 1 bit each | the last window completed its search, a phase of it ended with a code held at 0 or 63; both clear when a window starts |
+| SLEEP | in | 1.8 V CMOS | standby, high turns every bias off and keeps the codes and status |
+| LOCKED, AT_LIMIT | out | 1 bit each | the last completed search finished, a phase of it ended with a code held at 0 or 63; both change only when a search commits, and reset clears them |
+| READY | out | 1 bit | the driver is awake; BEN and CAL are ignored while it is low |
 
 ## Calibration
 
-A window starts when CAL rises with BEN high. The sequencer drives the laser with a 12.5 MHz
+A window starts on a CAL rising edge seen while READY is high, with BEN high. The sequencer drives the laser with a 12.5 MHz
 square wave (TXCAL), and each decision takes three comparator periods: one data period is
 integrated while CLK is low, the comparator strobes at its end, the new code loads on the next
 falling edge and settles for 40 ns. The average-power phase steps the bias code by 16, 8, 4, 2
@@ -160,8 +163,35 @@ one LSB (or one trade) of its target. It then moves one more the way its decisio
 the two codes lie either side of the target, and keeps the nearer of them from the sign of one
 period integrated at each, with the integrator held (HOLD) in the comparator period between
 them. The search ends 56 comparator periods after CAL rises and then writes the committed codes,
-which drive the DACs whenever no search is running. A window cut short therefore leaves the last
-completed codes in use, with LOCKED low.
+which drive the DACs whenever no search is running. A window cut short (CAL falling, SLEEP
+rising) therefore leaves the last completed codes in use, with their status. LOCKED and AT_LIMIT
+change only when a search commits, and a reset clears them.
+
+## Standby
+
+SLEEP parks the driver between frames. In standby every bias branch is off: the DAC reference
+sinks and the PMOS distribution hang on a switched copy of the IREF line, the VCM divider opens,
+the tail references of the predriver, TIA and integrator are pulled to VSS, VCASN is pulled to
+VSS with the VDDIO mirror held off through its own level shifter, both DAC outputs (the
+output-stage mirror gates) are pulled to VSS, mon_ref's two branches are switched off and the
+predriver's input-stage outputs are pulled to VDD so that its logic rests at defined levels. The
+IREF line itself stays biased by the host's 10 uA, so nothing on it recharges at wake. That
+current is the host's and is not counted in the standby row.
+
+READY is made in the sequencer by counting CLK. It falls at once when SLEEP rises and rises on
+the 125th rising CLK edge after SLEEP falls (5.0 us at 25 MHz, one edge later if SLEEP's release
+meets the first edge), and with the reset release when the sequencer is reset with SLEEP low.
+burst_ctl passes BEN only while READY is high, and a calibration window starts only on a CAL
+rising edge seen while READY is high. The host must therefore:
+
+- run CLK from SLEEP falling until READY rises,
+- take CAL low and raise it again after READY rises if it held CAL high through standby,
+- hold RST_N low after power-up until the supplies and biases are up (the start-up row, 10 us).
+
+The wake row takes every bias current to within 2% of its final value, VCASN last, and the
+laser stays dark until READY rises even with BEN held high, so the first burst after READY meets
+the burst-on limit. The sequencer's own leakage is not in the transistor benches, because it runs
+as RTL there; the flow prints it from the kit's ff 100 C, 1.95 V Liberty (flow.leakage_ua).
 
 ## Budgets
 
@@ -219,7 +249,9 @@ loop with the model's plant in Icarus and checks every decision of every window 
 plant. Each decision must take three comparator periods, load its codes on the falling edge after
 the strobe and settle for 40 ns, move by the scheduled step in the direction of the plant's error,
 and end each phase on the nearer code. HOLD, INTRST, CALSEL, TXCAL and ERMODE are checked at every
-edge, and no output may be unknown. On top of those checks it runs these cases:
+edge, LOCKED and AT_LIMIT may change only at a commit or a reset, READY only at a rising CLK edge,
+and no output may be unknown. While READY is low, CALSEL, TXCAL, ERMODE and HOLD must be low and
+INTRST high. On top of those checks it runs these cases:
 
 | Case | What it does |
 |---|---|
@@ -232,19 +264,30 @@ edge, and no output may be unknown. On top of those checks it runs these cases:
 | 7 | counts strobes, loads and HOLD periods of one window |
 | 8 | holds a code at 0 and at 63 and shortens a trade near bias code 63, for AT_LIMIT |
 | 9 | 40 random targets over temperature, aging, DAC gain and TIA offset, with a fixed seed |
+| 10 | raises SLEEP with CLK running, within the wake count, with CLK stopped and just after a falling edge; READY must fall with SLEEP and rise exactly 125 rising CLK edges after SLEEP falls |
+| 11 | holds CAL high through SLEEP, with CLK running and stopped; no window when READY rises, and the next CAL rising edge starts a window that locks |
+| 12 | raises CAL within the wake count and in standby; no window until CAL falls and rises again with READY high |
+| 13 | raises SLEEP in the power phase, the ratio phase, during HOLD with CLK stopped and after the last strobe; the codes and status of the window before stay, and CALSEL falls at once |
+| 14 | holds SLEEP high through a reset with and without CLK, and lets it fall inside a reset with and without CLK; READY rises 125 edges after SLEEP falls or with the reset release, and a CAL raised in reset starts nothing |
+| 15 | 200 us of standby with CLK stopped after a lock at bias code 0 with AT_LIMIT; codes, LOCKED and AT_LIMIT unchanged, READY after 125 edges |
 
 logic.failures counts the failed checks. The reset test (benches/reset_tb.sv) asserts reset at
 power-up with CLK and CAL unknown, with CLK running and with CLK stopped (low and
-high), and counts the output bits that are X or Z after it (logic.reset_unknowns).
+high), on two sequencers side by side with SLEEP held at 0 and at 1, and counts the output bits
+that are X or Z after it (logic.reset_unknowns).
 
 flow/ takes the sequencer through the stock OpenROAD flow for sky130hd: flow/config.mk,
-flow/sequencer.sdc (25 MHz, port budgets from the mean clock arrival, CAL and RST_N bounded to half
-a period) and flow/post_cts.tcl, run by flow/run.tcl as a command bench. The flow repairs at both
+flow/sequencer.sdc (25 MHz, port budgets from the mean clock arrival, CAL, RST_N and SLEEP bounded
+to half a period) and flow/post_cts.tcl, run by flow/run.tcl as a command bench. The flow repairs at both
 corners (CORNERS = slow fast). The script then reads the routed design's own extraction and times
 it with one Liberty loaded at a time and a 5% derate. The slow Liberty is ss at 1.60 V and -40 C,
 the nearest below the core supply's 1.62 V floor, and the fast one ff at 1.95 V and -40 C.
-flow.violations adds the router's DRC count to the antenna check's. The flow's odb, GDS and logs
-stay in build/flow/.
+flow.violations adds the router's DRC count to the antenna check's. flow.leakage_ua is the routed
+design's leakage power from OpenSTA with the kit's ff 100 C, 1.95 V Liberty, over 1.95 V. CAL
+clocks the flop that records a CAL edge seen while ready, and RST_N the flop that marks a reset
+release as awake. Both settle while the logic that reads them is held or synchronising, so
+OpenSTA reports their two clock pins as unclocked and leaves those paths untimed. The flow's odb,
+GDS and logs stay in build/flow/.
 
 ## Running it
 
@@ -280,7 +323,7 @@ prints at the end, with the reason for each row.
 | Logic bench, reset test and flow | benches/logic_tb.sv, benches/reset_tb.sv, benches/logic.tcl, flow/ |
 | Datasheet and its plots | doc/datasheet.md, scripts/plots.gp, scripts/plots.tcl |
 | Laser and photodiode bench model | benches/vcsel.spice |
-| Testbenches | benches/burst.spice, system.spice, tia.spice, startup.spice, dac.spice, offset.tcl, mod_compliance.spice, bias_compliance.spice |
+| Testbenches | benches/burst.spice, system.spice, tia.spice, startup.spice, standby.spice, wake.spice, dac.spice, offset.tcl, mod_compliance.spice, bias_compliance.spice |
 | Measurement code and its tests | benches/lib/, tests/test_*.tcl, tests/cases/ |
 | Planted faults | tests/faults/ |
 | Sign-off | signoff/duiker_beam.toml (the IP, kind models), signoff/duiker_beam.limits.toml (locked copy), signoff/duiker_beam_crossed.toml, signoff/mod_stage.toml and signoff/bias_stage.toml (the drawn blocks, kind analog), signoff/pending |
