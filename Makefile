@@ -1,4 +1,4 @@
-.PHONY: all build layout flow layout-png system test r3 crossed model-records plots plot-tools clean
+.PHONY: all build layout flow layout-png system test r3 delay crossed model-records plots plot-tools clean
 
 all: system
 
@@ -23,6 +23,9 @@ test: build layout
 
 r3: build layout
 	tclsh scripts/r3_delay.tcl
+
+delay: build layout
+	tclsh scripts/delay.tcl
 
 crossed: build layout
 	tclsh scripts/crossed.tcl

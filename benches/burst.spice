@@ -4,7 +4,17 @@ duiker-beam burst bench
 .options method=gear maxord=2
 
 * PARAMETERS
-.param tbit=5n tedge=200p tben=50n tburst=200n
+* BEN rises and falls just after a rising data edge, so tben and tburst are whole data periods.
+* The burst holds at least 14 of them, enough for the settled cycles at 20 MHz.
+.param rate_mhz=100 tedge=200p
+.param tbit={0.5e-6/rate_mhz}
+.param tben={2*tbit*max(1, floor(25n/tbit+0.5))}
+.param tburst={2*tbit*max(14, floor(100n/tbit+0.5))}
+
+* Each source swings vswing either side of vcm, 4*vswing peak-to-peak differential with no load.
+* The two 50 ohm sources and the 100 ohm termination halve that, so vswing = 0.2 gives the
+* specification's 400 mV at the pins. The termination follows the resistor corner, so the pins
+* see a little more at ss_cold and a little less at ff_hot (input_pp_mv).
 .param vcm=0.8 vswing=0.2
 
 * LASER
@@ -19,7 +29,7 @@ vvld VLD 0 {vddio}
 vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
 
-* DATA, 100 MHz FROM 50 OHM
+* DATA FROM 50 OHM
 vdp DPS 0 PULSE({vcm-vswing} {vcm+vswing} 0 {tedge} {tedge} {tbit-tedge} {2*tbit})
 vdn DNS 0 PULSE({vcm+vswing} {vcm-vswing} 0 {tedge} {tedge} {tbit-tedge} {2*tbit})
 rdp DPS DP 50
@@ -53,10 +63,14 @@ xlaser VLD OUT MON VDD 0 ILD PO vcsel aging={aging}
 xdump OUTBL VLD dump
 vdump OUTBL OUTB 0
 
+* ngspice does not evaluate parameter expressions in a tran command of .control, so the
+* analysis stays here and .control runs it.
+.tran 0.2n {tben+tburst+15n}
+
 .control
 set num_threads=1
 save v(ild) v(ben) v(dp) v(dn) i(vvdd) i(vvddio) i(vdump) v(xdut.vcasn) v(xdut.imod) v(xdut.xmod_stage.t)
-tran 0.2n 265n
+run
 let ivdd = -i(vvdd)
 let ivddio = -i(vvddio)
 let vcasn = v(xdut.vcasn)

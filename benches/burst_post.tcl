@@ -62,6 +62,26 @@ set gate_kick [expr {max([waves::max_in $t $gate $enable_on $burst_on_end] - $ga
 set dump_idle [waves::mean $t [waves::column $data idump] [expr {$enable_on - 20e-9}] [expr {$enable_on - 2e-9}]]
 set vcasn_dip [expr {[waves::value_at $t $vcasn $before] - [waves::min_in $t $vcasn $enable_on $burst_on_end]}]
 
+# DATA TO LIGHT
+# Edges of the settled cycles. The last rising data edge is left out, because BEN falls just after it.
+set half [measure::half_period [lrange $data_rises end-10 end]]
+set rising_edges [lrange $data_rises end-10 end-1]
+set falling_edges {}
+foreach fall $data_falls {
+    if {$fall > $settled_start && $fall < $settled_end} {lappend falling_edges $fall}
+}
+set mid_level [expr {0.5 * ($high + $low)}]
+set rising [measure::edge_delays $t $laser $rising_edges $half $mid_level rise]
+set falling [measure::edge_delays $t $laser $falling_edges $half $mid_level fall]
+set delay_rise [measure::average [dict get $rising delays]]
+set delay_fall [measure::average [dict get $falling delays]]
+set ambiguous [expr {[dict get $rising ambiguous] + [dict get $falling ambiguous]}]
+if {$ambiguous} {
+    puts "burst: $ambiguous settled edges cross 50% more than once, delays taken to the last crossing"
+}
+set reversal [expr {max([measure::edge_reversal $t $laser $rising_edges $half $high $low rise], \
+                        [measure::edge_reversal $t $laser $falling_edges $half $high $low fall])}]
+
 puts [format "t_on_ns = %.4f" [expr {$on * 1e9}]]
 puts [format "t_off_ns = %.4f" [expr {$off * 1e9}]]
 puts [format "rise_ns = %.4f" [expr {[dict get $wave rise] * 1e9}]]
@@ -72,6 +92,14 @@ puts [format "low_ma = %.4f" $low]
 puts [format "modulation_ma = %.4f" [expr {$high - $low}]]
 puts [format "width_high_ns = %.4f" [expr {[dict get $wave high_width] * 1e9}]]
 puts [format "width_low_ns = %.4f" [expr {[dict get $wave low_width] * 1e9}]]
+puts [format "input_pp_mv = %.1f" [expr {1e3 * ([waves::max_in $t $differential $settled_start $settled_end] \
+                                                - [waves::min_in $t $differential $settled_start $settled_end])}]]
+puts [format "width_error_ns = %.4f" [expr {([dict get $wave high_width] - $half) * 1e9}]]
+puts [format "delay_ns = %.4f" [expr {0.5 * ($delay_rise + $delay_fall) * 1e9}]]
+puts [format "delay_rise_ns = %.4f" [expr {$delay_rise * 1e9}]]
+puts [format "delay_fall_ns = %.4f" [expr {$delay_fall * 1e9}]]
+puts [format "delay_ambiguous_edges = %d" $ambiguous]
+puts [format "edge_reversal_ma = %.4f" $reversal]
 puts [format "mirror_kick_mv = %.3f" [expr {$gate_kick * 1e3}]]
 puts [format "vcasn_dip_mv = %.3f" [expr {$vcasn_dip * 1e3}]]
 puts [format "dump_idle_ma = %.4f" [expr {$dump_idle * 1e3}]]

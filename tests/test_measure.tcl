@@ -157,4 +157,115 @@ test column-missing {asking for an absent vector is an error} -body {
     waves::column [dict create time {0 1}] v(out)
 } -returnCodes error -match glob -result {*no vector*}
 
+# DATA RATES
+# reversal.dat: data rises at 10 and 20 ns and falls at 5, 15 and 25 ns. The laser runs from 2 to
+# 10 mA, crosses 6 mA 0.4 ns after a rising data edge and 0.8 ns after a falling one. Its edge
+# after 15 ns falls to 5.5 mA, comes back to 6.2 mA and crosses 6 mA three times.
+proc reversal_record {} {
+    set data [waves::read [file join [file dirname [info script]] cases reversal.dat]]
+    set t [waves::column $data time]
+    set difference [waves::difference $data v(dp) v(dn)]
+    return [list $t [waves::column $data v(ild)] \
+        [waves::crossings $t $difference 0 rise] [waves::crossings $t $difference 0 fall]]
+}
+
+# A piecewise-linear wave from {time value} pairs.
+proc corners {points} {
+    set t {}
+    set y {}
+    foreach point $points {
+        lassign $point ti yi
+        lappend t $ti
+        lappend y $yi
+    }
+    return [list $t $y]
+}
+
+proc rounded {values} {
+    lmap value $values {format %.4f [expr {$value * 1e9}]}
+}
+
+test half-period {half the spacing of rising data edges} -body {
+    near [measure::half_period {1e-9 11e-9 21e-9 31e-9}] 5e-9 1e-15
+} -result 1
+
+test half-period-one-edge {one edge gives no period} -body {
+    measure::half_period {1e-9}
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test delays-record-edges {data edges of the record} -body {
+    lassign [reversal_record] t laser rises falls
+    list [rounded $rises] [rounded $falls]
+} -result {{10.0000 20.0000} {5.0000 15.0000 25.0000}}
+
+test delays-rise {rising delay 0.4 ns} -body {
+    lassign [reversal_record] t laser rises falls
+    set result [measure::edge_delays $t $laser $rises 5e-9 6.0 rise]
+    list [rounded [dict get $result delays]] [dict get $result ambiguous]
+} -result {{0.4000 0.4000} 0}
+
+test delays-fall-last-crossing {falling delay 0.8 ns, the reversing edge taken at its last crossing} -body {
+    lassign [reversal_record] t laser rises falls
+    set result [measure::edge_delays $t $laser $falls 5e-9 6.0 fall]
+    list [rounded [dict get $result delays]] [dict get $result ambiguous]
+} -result {{0.8000 0.8190 0.8000} 1}
+
+test delays-wrong-direction {rising edges searched for falling crossings find none} -body {
+    lassign [reversal_record] t laser rises falls
+    measure::edge_delays $t $laser $rises 0.5e-9 6.0 fall
+} -returnCodes error -match glob -result {*no fall crossing*}
+
+test delays-no-edges {no data edges is an error} -body {
+    measure::edge_delays {0 1e-9} {2 10} {} 5e-9 6.0 rise
+} -returnCodes error -match glob -result {*no data edges*}
+
+test delays-bad-direction {an unknown direction is an error} -body {
+    measure::edge_delays {0 1e-9} {2 10} {0} 5e-9 6.0 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test delays-garbled {a garbled sample is an error} -body {
+    measure::edge_delays {0 1e-9 2e-9} {2 oops 10} {0} 5e-9 6.0 rise
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test reversal-record {0.7 mA back up on the falling edge, none on the rising edges} -body {
+    lassign [reversal_record] t laser rises falls
+    list [format %.4f [measure::edge_reversal $t $laser $falls 5e-9 10.0 2.0 fall]] \
+        [format %.4f [measure::edge_reversal $t $laser $rises 5e-9 10.0 2.0 rise]]
+} -result {0.7000 0.0000}
+
+test reversal-worst-first {the larger of two rising reversals, larger first} -body {
+    # 0.6 mA back at the first edge, 0.2 mA at the second
+    lassign [corners {{0 2} {1e-9 2} {1.2e-9 7} {1.3e-9 6.4} {1.6e-9 10} {6e-9 10} {6.5e-9 2}
+                      {11e-9 2} {11.2e-9 7} {11.3e-9 6.8} {11.6e-9 10} {16e-9 10} {16.5e-9 2} {20e-9 2}}] t y
+    format %.4f [measure::edge_reversal $t $y {0.9e-9 10.9e-9} 5e-9 10.0 2.0 rise]
+} -result 0.6000
+
+test reversal-worst-last {the larger of two rising reversals, larger last} -body {
+    lassign [corners {{0 2} {1e-9 2} {1.2e-9 7} {1.3e-9 6.8} {1.6e-9 10} {6e-9 10} {6.5e-9 2}
+                      {11e-9 2} {11.2e-9 7} {11.3e-9 6.4} {11.6e-9 10} {16e-9 10} {16.5e-9 2} {20e-9 2}}] t y
+    format %.4f [measure::edge_reversal $t $y {0.9e-9 10.9e-9} 5e-9 10.0 2.0 rise]
+} -result 0.6000
+
+test reversal-dip-before-edge {a dip below the low level ahead of the rise is not a reversal} -body {
+    lassign [corners {{0 2} {1e-9 2} {1.1e-9 1.7} {1.3e-9 2} {1.7e-9 10} {6e-9 10}}] t y
+    format %.4f [measure::edge_reversal $t $y {0.9e-9} 5e-9 10.0 2.0 rise]
+} -result 0.0000
+
+test reversal-undershoot {recovery from an undershoot below the low level is not a reversal} -body {
+    lassign [corners {{0 10} {1e-9 10} {1.4e-9 1.5} {1.8e-9 2} {6e-9 2}}] t y
+    format %.4f [measure::edge_reversal $t $y {0.9e-9} 5e-9 10.0 2.0 fall]
+} -result 0.0000
+
+test reversal-no-edge {a laser that does not move is an error} -body {
+    measure::edge_reversal {0 1e-9 6e-9} {2 2 2} {0.5e-9} 5e-9 10.0 2.0 rise
+} -returnCodes error -match glob -result {*no edge*}
+
+test reversal-garbled {a garbled sample is an error} -body {
+    measure::edge_reversal {0 1e-9 2e-9 6e-9} {2 10 oops 10} {0.5e-9} 5e-9 10.0 2.0 rise
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test reversal-levels-swapped {a high level below the low level is an error} -body {
+    measure::edge_reversal {0 1e-9 6e-9} {2 10 10} {0.5e-9} 5e-9 2.0 10.0 rise
+} -returnCodes error -match glob -result {*not above*}
+
 cleanupTests

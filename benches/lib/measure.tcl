@@ -128,3 +128,85 @@ proc measure::ratio_db {high low} {
     }
     return [expr {10.0 * log10($high / $low)}]
 }
+
+# DATA RATES
+# Half the mean spacing of successive data edges of one sense.
+proc measure::half_period {edges} {
+    if {[llength $edges] < 2} {
+        error "measure: fewer than two data edges for a period"
+    }
+    return [expr {([lindex $edges end] - [lindex $edges 0]) / (2.0 * ([llength $edges] - 1))}]
+}
+
+# Delays from each data edge to y crossing level in direction (rise or fall), each looked for in
+# the half period after its edge. A reversal can cross the level three times on one edge. The
+# delay is then taken to the last crossing in the edge's direction, the time after which y stays
+# on its new side, and the edge is counted in ambiguous.
+proc measure::edge_delays {t y edges half level direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not $direction"
+    }
+    if {![llength $edges]} {
+        error "measure: no data edges for a delay"
+    }
+    set delays {}
+    set ambiguous 0
+    foreach edge $edges {
+        set end [expr {$edge + $half}]
+        set all [waves::crossings $t $y $level both $edge $end]
+        set along [waves::crossings $t $y $level $direction $edge $end]
+        if {![llength $along]} {
+            error "measure: no $direction crossing of $level within $half s of the data edge at $edge"
+        }
+        if {[llength $all] > 1} {incr ambiguous}
+        lappend delays [expr {[lindex $along end] - $edge}]
+    }
+    return [dict create delays $delays ambiguous $ambiguous]
+}
+
+# Largest move against the edge's direction, for each data edge in edges. The edge starts where y
+# first passes 10% of the swing from its old level and ends where y first reaches its new level,
+# or after half when it never does. A wrong-way move ahead of the 10% point is not counted.
+proc measure::edge_reversal {t y edges half high low direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: direction must be rise or fall, not $direction"
+    }
+    if {$high <= $low} {
+        error "measure: high level $high is not above low level $low"
+    }
+    if {![llength $edges]} {
+        error "measure: no data edges for a reversal"
+    }
+    if {$direction eq "rise"} {
+        set sign 1.0
+        set start_level [expr {$low + 0.1 * ($high - $low)}]
+        set final $high
+    } else {
+        set sign -1.0
+        set start_level [expr {$high - 0.1 * ($high - $low)}]
+        set final $low
+    }
+    set worst 0.0
+    foreach edge $edges {
+        set end [expr {$edge + $half}]
+        set start [lindex [waves::crossings $t $y $start_level $direction $edge $end] 0]
+        if {$start eq ""} {
+            error "measure: no edge within $half s of the data edge at $edge"
+        }
+        set reached [lindex [waves::crossings $t $y $final $direction $start $end] 0]
+        if {$reached ne ""} {set end $reached}
+        # Track the furthest point reached along the edge and the largest step back from it.
+        set furthest [expr {$sign * $start_level}]
+        foreach ti $t yi $y {
+            if {$ti <= $start} continue
+            if {$ti >= $end} break
+            set along [expr {$sign * $yi}]
+            if {$along > $furthest} {
+                set furthest $along
+            } elseif {$furthest - $along > $worst} {
+                set worst [expr {$furthest - $along}]
+            }
+        }
+    }
+    return $worst
+}
