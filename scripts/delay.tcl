@@ -30,19 +30,19 @@ proc start {corner temperature out} {
     return [open "|[list sh -c "exec [join $command] 2>&1"]" r]
 }
 
-# Reads one run to its end: a dict with the figures, or with failed and the reason.
+# Reads one run to its end: a dict with the figures, or with failed and the reason. signoff sim
+# also exits non-zero when a row misses at the run's conditions, so its figures are kept then and
+# the miss is noted.
 proc finish {channel} {
     global figures
     set output [read $channel]
-    if {[catch {close $channel} message]} {
-        set last [lindex [split [string trim $output] \n] end]
-        return [dict create failed "signoff sim exited non-zero: $last"]
-    }
+    set exited [catch {close $channel}]
     set lines [regexp -all -inline -line {^burst .*delay_ns=.*$} $output]
     if {[llength $lines] != 1} {
-        return [dict create failed "[llength $lines] burst lines in the output, expected one"]
+        set last [lindex [split [string trim $output] \n] end]
+        return [dict create failed "[llength $lines] burst lines in the output, last line: $last"]
     }
-    set result [dict create]
+    set result [dict create note [expr {$exited ? "a row missed" : ""}]]
     foreach name $figures {
         if {![regexp "\\m$name=(\[-+0-9.eE\]+)" [lindex $lines 0] -> value] || ![string is double -strict $value]} {
             return [dict create failed "no $name in the output"]
@@ -85,7 +85,7 @@ puts $record "Command: [join [command_of CORNER {} build/delay/LABEL]] \[--at te
 puts $record "Delays from the data's differential zero crossing to the laser current's 50% level,"
 puts $record "settled cycles, to the last 50% crossing where an edge crosses more than once."
 puts $record ""
-puts $record [format "%-10s %-8s %-9s %-9s %-14s %-14s" Run Corner "Temp (C)" delay_ns delay_rise_ns delay_fall_ns]
+puts $record [format "%-10s %-8s %-9s %-9s %-14s %s" Run Corner "Temp (C)" delay_ns delay_rise_ns delay_fall_ns]
 set failures 0
 foreach run $runs {
     lassign $run label corner temperature shown
@@ -95,8 +95,9 @@ foreach run $runs {
         puts $record [format "%-10s %-8s %-9s failed: %s" $label $corner $shown [dict get $result failed]]
         continue
     }
-    puts $record [format "%-10s %-8s %-9s %-9.4f %-14.4f %-14.4f" $label $corner $shown \
-        {*}[lmap name $figures {dict get $result $name}]]
+    set row [format "%-10s %-8s %-9s %-9.4f %-14.4f %-14.4f %s" $label $corner $shown \
+        {*}[lmap name $figures {dict get $result $name}] [dict get $result note]]
+    puts $record [string trimright $row]
 }
 close $record
 puts "delay: wrote doc/runs/delay.txt, $failures of [llength $runs] runs failed"
