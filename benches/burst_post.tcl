@@ -29,21 +29,9 @@ set high [dict get $wave high]
 set low [dict get $wave low]
 
 # FIRST HIGH PHASE
-# The settled delay from a falling data edge to the laser leaving the 90% level sets the window.
-set delays {}
-foreach fall [lrange $data_falls end-9 end] {
-    set leave [measure::first_after [waves::crossings $t $laser [expr {0.9 * $high}] fall $fall] $fall]
-    if {$leave ne ""} {lappend delays [expr {$leave - $fall}]}
-}
-set window_end [expr {[lindex $data_falls 0] + [measure::average $delays] - 10e-12}]
-set on [measure::turn_on $t $laser $enable_on $window_end $high]
-if {$on eq ""} {
-    # Not settled in the first high phase: report the time to the first phase that settles.
-    foreach fall [lrange $data_falls 1 end] {
-        set on [measure::turn_on $t $laser $enable_on [expr {$fall + [measure::average $delays] - 10e-12}] $high]
-        if {$on ne ""} break
-    }
-    if {$on eq ""} {error "burst: the laser current never settles within 10%"}
+set turn_on [measure::burst_on $t $laser $enable_on $data_falls $high]
+set on [dict get $turn_on on]
+if {[dict get $turn_on phase] > 0} {
     puts "burst: the first high phase did not settle"
 }
 set off [measure::turn_off $t $laser $enable_off 0.020]
@@ -62,6 +50,26 @@ set gate_kick [expr {max([waves::max_in $t $gate $enable_on $burst_on_end] - $ga
 set dump_idle [waves::mean $t [waves::column $data idump] [expr {$enable_on - 20e-9}] [expr {$enable_on - 2e-9}]]
 set vcasn_dip [expr {[waves::value_at $t $vcasn $before] - [waves::min_in $t $vcasn $enable_on $burst_on_end]}]
 
+# DATA TO LIGHT
+# Edges of the settled cycles. The last rising data edge is left out, because BEN falls just after it.
+set half [measure::half_period [lrange $data_rises end-10 end]]
+set rising_edges [lrange $data_rises end-10 end-1]
+set falling_edges {}
+foreach fall $data_falls {
+    if {$fall > $settled_start && $fall < $settled_end} {lappend falling_edges $fall}
+}
+set mid_level [expr {0.5 * ($high + $low)}]
+set rising [measure::edge_delays $t $laser $rising_edges $half $mid_level rise]
+set falling [measure::edge_delays $t $laser $falling_edges $half $mid_level fall]
+set delay_rise [measure::average [dict get $rising delays]]
+set delay_fall [measure::average [dict get $falling delays]]
+set ambiguous [expr {[dict get $rising ambiguous] + [dict get $falling ambiguous]}]
+if {$ambiguous} {
+    puts "burst: $ambiguous settled edges cross 50% more than once, delays taken to the last crossing"
+}
+set reversal [expr {max([measure::edge_reversal $t $laser $rising_edges $half $high $low rise], \
+                        [measure::edge_reversal $t $laser $falling_edges $half $high $low fall])}]
+
 puts [format "t_on_ns = %.4f" [expr {$on * 1e9}]]
 puts [format "t_off_ns = %.4f" [expr {$off * 1e9}]]
 puts [format "rise_ns = %.4f" [expr {[dict get $wave rise] * 1e9}]]
@@ -72,6 +80,14 @@ puts [format "low_ma = %.4f" $low]
 puts [format "modulation_ma = %.4f" [expr {$high - $low}]]
 puts [format "width_high_ns = %.4f" [expr {[dict get $wave high_width] * 1e9}]]
 puts [format "width_low_ns = %.4f" [expr {[dict get $wave low_width] * 1e9}]]
+puts [format "input_pp_mv = %.1f" [expr {1e3 * ([waves::max_in $t $differential $settled_start $settled_end] \
+                                                - [waves::min_in $t $differential $settled_start $settled_end])}]]
+puts [format "width_error_ns = %.4f" [expr {([dict get $wave high_width] - $half) * 1e9}]]
+puts [format "delay_ns = %.4f" [expr {0.5 * ($delay_rise + $delay_fall) * 1e9}]]
+puts [format "delay_rise_ns = %.4f" [expr {$delay_rise * 1e9}]]
+puts [format "delay_fall_ns = %.4f" [expr {$delay_fall * 1e9}]]
+puts [format "delay_ambiguous_edges = %d" $ambiguous]
+puts [format "edge_reversal_ma = %.4f" $reversal]
 puts [format "mirror_kick_mv = %.3f" [expr {$gate_kick * 1e3}]]
 puts [format "vcasn_dip_mv = %.3f" [expr {$vcasn_dip * 1e3}]]
 puts [format "dump_idle_ma = %.4f" [expr {$dump_idle * 1e3}]]

@@ -9,8 +9,9 @@ Xtaila TA IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 Xtailb TB IPRE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 $ matches taila
 
 * INPUT STAGES
-* Two stages with swapped inputs feed the D and DB chains, so each edge at the switch pair
-* meets one rising and one falling output and their slew asymmetry cancels at the crossing.
+* Two stages with swapped inputs feed the D and DB chains, one each, so the chains are loaded
+* alike. Their outputs still reach the squaring threshold at different times, which the
+* cross-coupled pair below takes out.
 * The pairs are low-VT to keep the tails in saturation at 0.8 V of common mode and -40 C.
 Xina DIA DP TA VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ low density keeps the tail near 0.1 V at 0.8 V CM, ss_cold
 Xinab OA DN TA VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches ina
@@ -26,6 +27,13 @@ Xsqan NA OA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 Xsqap NA OA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xsqbn NB OB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches sqa
 Xsqbp NB OB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The two squaring inverters meet their stage outputs at different levels, so one chain can lead
+* the other by 0.15 ns at ff_hot and more at the minimum input. The cross-coupled pair holds NA and
+* NB complementary until both inverters have switched, and the chains then leave together.
+Xlatan NA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as sqa, so one inverter alone cannot flip it
+Xlatap NA NB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatbn NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches latan
+Xlatbp NB NA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CALIBRATION MUX
 Xcalsn CALSELB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static during a burst
