@@ -31,9 +31,9 @@ Xsqbp NB OB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6
 * the other by 0.15 ns at ff_hot and more at the minimum input. The cross-coupled pair holds NA and
 * NB complementary until both inverters have switched, and the chains then leave together.
 Xlatan NA NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as strong as sqa, so one inverter alone cannot flip it
-Xlatap NA NB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatap NA NB LATV VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xlatbn NB NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches latan
-Xlatbp NB NA VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xlatbp NB NA LATV VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * CALIBRATION MUX
 Xcalsn CALSELB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static during a burst
@@ -78,11 +78,14 @@ Xdd1p DD1 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 
 * STANDBY
 * With the tails off, the mirror loads and the pairs leak equal currents and would leave OA and
-* OB anywhere, with the squaring inverters conducting. Both are pulled to VDD instead.
+* OB anywhere, with the squaring inverters conducting. Both are pulled to VDD, because a pull-down
+* on either would draw current from the other stage's load through the input pair. NA and NB then
+* both rest low, so the cross-coupled pair loses its pull-up in standby instead of fighting them.
 Xslpn awake SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 Xslpp awake SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xoaoff OA awake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, about 1 fF on OA
 Xoboff OB awake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches oaoff
+Xlatoff LATV SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four times the pair's PMOS, so the pair keeps most of its strength
 
 * WIRE LOADS
 Cw_d D VSS 30f $ wire load estimate

@@ -302,6 +302,7 @@ gnuplot-nox from Debian, which `make plot-tools` installs.
 | `make layout` | draws mod_stage and bias_stage into build/gds/ and extracts them into build/pex/ |
 | `make test` | our own tests, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make r3` | the R3 delay sensitivity run at tt, recorded in doc/runs/r3_delay.txt |
+| `make delay` | the burst bench at 100 MHz at tt, ss_cold and ff_hot and at tt over -40, 25 and 85 C, recorded in doc/runs/delay.txt |
 | `make crossed` | the crossed-corner runs and the system bench at ss_hot, recorded in doc/runs/crossed.txt |
 | `make layout-png` | the layout pictures in doc/ |
 | `make model-records` | the model bench at each corner, then DAC linearity and windows from the code ends, recorded in doc/runs/model_records.txt |
