@@ -44,6 +44,7 @@ if {[llength $data_rises] < 17} {
     error "system: fewer than sixteen data periods in the burst"
 }
 set burst_light [waves::mean $t $light [lindex $data_rises 0] [lindex $data_rises 16]]
+set burst_ratio [measure::square_ratio_db $t $light [lindex $data_rises 0] [lindex $data_rises 16]]
 
 # CODES AFTER EACH LOAD
 set bias_bits [lmap k {0 1 2 3 4 5} {waves::column $data v(bc$k)}]
@@ -66,6 +67,7 @@ foreach fall $clock_falls {
 puts [format "mon_error_pct = %.3f" [expr {100.0 * ($mean_light / $target_mw - 1.0)}]]
 puts [format "er_error_db = %.3f" [expr {$ratio - 10.0}]]
 puts [format "burst_power_error_pct = %.3f" [expr {100.0 * ($burst_light / $target_mw - 1.0)}]]
+puts [format "burst_er_error_db = %.3f" [expr {$burst_ratio - 10.0}]]
 puts [format "locked = %d" [expr {[waves::value_at $t [waves::column $data v(locked)] $period_64] > $threshold}]]
 puts [format "at_limit = %d" [expr {[waves::value_at $t [waves::column $data v(at_limit)] $period_64] > $threshold}]]
 puts [format "final_bias_code = %d" [measure::code_at $t $bias_bits $threshold $period_64]]

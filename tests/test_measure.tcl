@@ -157,4 +157,43 @@ test column-missing {asking for an absent vector is an error} -body {
     waves::column [dict create time {0 1}] v(out)
 } -returnCodes error -match glob -result {*no vector*}
 
+# SQUARE-WAVE EXTINCTION RATIO
+test square-ratio-ten {plateaus of 20 and 2 give 10 dB} -body {
+    lassign [trapezoid 2 20 [lrepeat 4 {1e-9 0.5e-9}]] t y
+    near [measure::square_ratio_db $t $y 0 40e-9] 10.0 1e-9
+} -result 1
+
+test square-ratio-four {plateaus of 4 and 1 give 6.02 dB, whatever the edges} -body {
+    lassign [trapezoid 1 4 {{0.5e-9 1e-9} {1e-9 0.5e-9} {0.5e-9 1e-9} {1e-9 0.5e-9}}] t y
+    near [measure::square_ratio_db $t $y 0 40e-9] [expr {10.0 * log10(4.0)}] 1e-9
+} -result 1
+
+test square-ratio-tail {a tail in the third quarter of the low phase counts} -body {
+    # low phase at 2, raised to 3 between 50 and 75% of it: the low level reads 3
+    set t {}
+    set y {}
+    foreach start {0 10e-9 20e-9 30e-9} {
+        lappend t $start [expr {$start + 0.1e-9}] [expr {$start + 5e-9}] [expr {$start + 5.1e-9}] \
+            [expr {$start + 7.5e-9}] [expr {$start + 7.51e-9}] [expr {$start + 8.8e-9}] [expr {$start + 8.81e-9}]
+        lappend y 2 20 20 2 2 3 3 2
+    }
+    lappend t 40e-9
+    lappend y 2
+    expr {abs([measure::square_ratio_db $t $y 0 40e-9] - 10.0 * log10(20.0 / 3.0)) < 0.05}
+} -result 1
+
+test square-ratio-zero-low {a low level at zero is an error} -body {
+    lassign [trapezoid 0 20 [lrepeat 4 {1e-9 0.5e-9}]] t y
+    measure::square_ratio_db $t $y 0 40e-9
+} -returnCodes error -match glob -result {*no ratio*}
+
+test square-ratio-one-period {a window of one period is an error} -body {
+    lassign [trapezoid 2 20 [lrepeat 4 {1e-9 0.5e-9}]] t y
+    measure::square_ratio_db $t $y 0 12e-9
+} -returnCodes error -match glob -result {*fewer than two*}
+
+test square-ratio-flat {a flat record is an error} -body {
+    measure::square_ratio_db {0 1e-9 2e-9} {5 5 5} 0 2e-9
+} -returnCodes error -match glob -result {*flat*}
+
 cleanupTests

@@ -128,3 +128,10 @@ proc measure::ratio_db {high low} {
     }
     return [expr {10.0 * log10($high / $low)}]
 }
+
+# SQUARE-WAVE EXTINCTION RATIO
+# The ratio of the plateau levels that measure::square takes, in dB.
+proc measure::square_ratio_db {t y from to} {
+    set wave [square $t $y $from $to]
+    return [ratio_db [dict get $wave high] [dict get $wave low]]
+}
