@@ -236,3 +236,10 @@ proc measure::edge_reversal {t y edges half high low direction} {
     }
     return $worst
 }
+
+# SQUARE-WAVE EXTINCTION RATIO
+# The ratio of the plateau levels that measure::square takes, in dB.
+proc measure::square_ratio_db {t y from to} {
+    set wave [square $t $y $from $to]
+    return [ratio_db [dict get $wave high] [dict get $wave low]]
+}
