@@ -58,7 +58,7 @@ Xrcs NCS VSS VSS sky130_fd_pr__res_high_po w=6 l=20 $ 1.1 kohm, 0.33 V at 300 uA
 * A floating VCASN would leak up toward VDDIO through the replica PMOS and overstress the core
 * devices under the cascodes, so it is pulled to VSS. The VDDIO mirror is held off through its
 * own level shifter, so the pull-down carries no current.
-Xcasoff VCASN SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 100 pF within about 0.5 us
+Xcasoff VCASN SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties 100 pF within 0.5 us at ss_cold, where its gate sees 1.62 V
 Xlsn LSN SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers lsa with a 1.62 V gate
 Xlsnb LSP AWAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches lsn
 Xlsa LSN LSP VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the pull-down wins

@@ -333,3 +333,33 @@ not built yet and stand on signoff/pending.
        its own level shifter so that the pull-down carries no current.
      - standby bench, which prints VCASN and the four cascode sources at the end of 3 us of
        standby
+   * - V2
+     - After each falling data edge the laser current takes about 4 ns to reach its low level,
+       and the high level tilts up through its half period. The 100 MHz burst's extinction
+       ratio after a lock is about 0.2 dB below the ratio that the 12.5 MHz calibration locked
+       to, and nothing measured it.
+     - minor
+     - The tail is the OUT-side cascode running on into its floating source after the switch
+       opens (its current falls as 1/t); the tilt is the mirror gate recovering from the tail
+       drain's step. Neither VCASN's level nor a capacitor on the mirror gate removes the tail,
+       and the fix that does (a small bleed on each cascode source) belongs to mod_stage, which
+       is kept as drawn. No change (doc/notes/burst-tails.md).
+     - row burst_er (within 1 dB, every corner and both code offsets)
+   * - V3
+     - At ff_hot the falling edge pauses near 65%, and with the 400 mV minimum input the
+       current turns back up by 0.7 mA, so a width or delay taken at 50% is ambiguous.
+     - minor
+     - The squaring inverters meet the two input stages' outputs at different levels, so one
+       chain led the other by 0.16 ns and both switches were on. A cross-coupled pair on the
+       squaring outputs makes the chains switch together; the reversal fell to 0.011 mA
+       (doc/notes/edge-reversal.md).
+     - the burst bench's edge_reversal_ma at every corner, and the rows at 20 and 200 MHz at
+       400 mV of input
+   * - V4
+     - The laser current dips about 0.3 mA below its low level for about 0.1 ns at each rising
+       data edge at ss_cold.
+     - minor
+     - Another cause than V3: the cascode above the switch that turns on rebuilds its channel
+       partly from OUT. It lies in mod_stage, kept as drawn, and stays before the 10% point of
+       the edge. No change (doc/notes/edge-reversal.md).
+     - burst bench records; no row
