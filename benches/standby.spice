@@ -4,10 +4,10 @@ duiker-beam standby bench
 .options method=gear maxord=2
 
 * PARAMETERS
-* CLK runs only for the reset release. A 100 MHz burst runs until SLEEP rises, the data source
-* idles 20 ns later, and BEN stays high through the standby, where it must be ignored.
-.param tbit=5n tedge=200p tclk=40n
-.param trst=50n tclk_stop=290n tsleep=400n tdata_stop=420n tstop=3400n
+* A 100 MHz burst runs until SLEEP rises, the data source idles 20 ns later, and BEN stays high
+* through the standby, where it must be ignored.
+.param tbit=5n tedge=200p
+.param tready=100n tsleep=400n tdata_stop=420n tstop=3400n
 .param vcm=0.8 vswing=0.2
 .param aging=0
 
@@ -30,32 +30,31 @@ rdn DNS DN 50
 vben BENS 0 {vdd}
 rben BENS BEN 50
 
-* CLOCK, 25 MHz FROM 50 OHM, STOPPED LOW BEFORE SLEEP
-vclkraw CLKRAW 0 PULSE(0 1 {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclkrun CLKRUN 0 PWL(0 1 {tclk_stop} 1 {tclk_stop+tedge} 0)
-bclk CLKS 0 V = {vdd}*v(CLKRAW)*v(CLKRUN)
-rclk CLKS CLK 50
-
-* RESET, CALIBRATION IDLE, STANDBY
-vrst RSTS 0 PWL(0 0 {trst} 0 {trst+tedge} {vdd})
-rrst RSTS RST_N 50
-rcal CAL 0 50
+* STANDBY
 vsleep SLEEPS 0 PWL(0 0 {tsleep} 0 {tsleep+tedge} {vdd})
 rsleep SLEEPS SLEEP 50
 
-* CODES AT THE LOCK POINT, LOADED AT RESET
-.include benches/lock_codes.spice
-xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes aging={aging}
+* READY AND CALIBRATION INPUTS
+* The sequencer's READY is a bench stimulus here, as its codes are: it rises after the reset
+* release and falls with SLEEP, as the logic bench checks. CLK is stopped in standby.
+vready READYS 0 PWL(0 0 {tready} 0 {tready+tedge} {vdd} {tsleep+tedge} {vdd} {tsleep+2*tedge} 0)
+rready READYS READY 1k
+rclk CLK 0 50
+rtxcal TXCAL 0 1k
+rcalsel CALSEL 0 1k
+rermode ERMODE 0 1k
+rintrst INTRST 0 1k
+rhold HOLD 0 1k
 
-* SEQUENCER
-.include benches/sequencer.spice
-xsequencer VDD 0 CLK RST_N CAL CMP SLEEP BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5
-+ BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 TXCAL CALSEL ERMODE INTRST HOLD LOCKED AT_LIMIT READY sequencer
+* CODES AT THE LOCK POINT
+.include benches/lock_codes.spice
+xcodes VDD 0 BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 lock_codes aging={aging}
 
 * DUT
 .include circuit/duiker_beam.spice
 xdut VDD 0 VDDIO DP DN BEN IREF MON OUT OUTB CLK TXCAL CALSEL ERMODE INTRST HOLD
 + BC0 BC1 BC2 BC3 BC4 BC5 MC0 MC1 MC2 MC3 MC4 MC5 CMP SLEEP READY duiker_beam
+ccmp CMP 0 5f
 
 * LASER AND DUMP
 .include benches/vcsel.spice
@@ -66,7 +65,7 @@ xdump OUTB VLD dump
 
 .control
 set num_threads=1
-save v(ild) v(sleep) v(ready) i(vvdd) i(vvddio) i(vvld) v(xdut.vcasn) v(xdut.imod) v(xdut.ibias) v(xdut.xmod_stage.so) v(xdut.xmod_stage.sb) v(xdut.xbias_stage.so) v(xdut.xbias_stage.sb)
+save v(ild) v(sleep) i(vvdd) i(vvddio) i(vvld) v(xdut.vcasn) v(xdut.imod) v(xdut.ibias) v(xdut.xmod_stage.so) v(xdut.xmod_stage.sb) v(xdut.xbias_stage.so) v(xdut.xbias_stage.sb)
 run
 let ivdd = -i(vvdd)
 let ivddio = -i(vvddio)
@@ -81,6 +80,6 @@ let bias_sb = v(xdut.xbias_stage.sb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata standby.dat v(ild) v(sleep) v(ready) ivdd ivddio ilaser vcasn imod ibias mod_so mod_sb bias_so bias_sb
+wrdata standby.dat v(ild) v(sleep) ivdd ivddio ilaser vcasn imod ibias mod_so mod_sb bias_so bias_sb
 .endc
 .end

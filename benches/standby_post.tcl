@@ -5,7 +5,6 @@ set t [waves::column $data time]
 set end [lindex $t end]
 set laser [waves::column $data v(ild)]
 set sleep [waves::column $data v(sleep)]
-set ready [waves::column $data v(ready)]
 set threshold [expr {0.5 * [waves::max_in $t $sleep [lindex $t 0] $end]}]
 
 # STANDBY ENTRY
@@ -48,4 +47,3 @@ foreach name {vcasn imod ibias mod_so mod_sb bias_so bias_sb} {
     puts [format "${name}_end_v = %.4f" [waves::value_at $t [waves::column $data $name] $end]]
 }
 puts [format "burst_peak_ma = %.4f" $burst_peak]
-puts [format "ready_in_standby = %d" [expr {[waves::max_in $t $ready [expr {$sleep_on + 5e-9}] $end] > $threshold}]]
