@@ -4,7 +4,7 @@
 module logic_tb;
 
   localparam real    PERIOD = 40.0;        // 25 MHz
-  localparam integer WAKE_PERIODS = 125;   // 5.0 us
+  localparam integer WAKE_PERIODS = 80;    // 3.2 us
 
   // DESIGN AND PLANT
   reg        clk = 1'b0;

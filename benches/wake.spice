@@ -6,10 +6,10 @@ duiker-beam wake bench
 * PARAMETERS
 * The circuit runs awake with the sequencer in reset, which gives the final bias currents, then
 * enters standby long enough to discharge VCASN, with BEN high throughout. SLEEP falls between
-* CLK edges, READY rises 125 rising CLK edges later and lets the burst through, and the data
+* CLK edges, READY rises 80 rising CLK edges later and lets the burst through, and the data
 * source starts four periods before so that a rising data edge meets READY.
 .param tbit=5n tedge=200p tclk=40n
-.param tsleep=300n trst=400n twake=1290n tdata=6220.3n tstop=6600n
+.param tsleep=300n trst=400n twake=1290n tdata=4420.3n tstop=4800n
 .param vcm=0.8 vswing=0.2
 .param aging=0
 

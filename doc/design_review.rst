@@ -321,8 +321,9 @@ not built yet and stand on signoff/pending.
        VCASN is below the cascodes' threshold, and the laser current overshoots by about half
        as VCASN passes 1 V.
      - minor
-     - burst_ctl takes BEN only while READY is high. READY rises 125 CLK periods (5 us) after
-       SLEEP falls, after the wake limit.
+     - burst_ctl takes BEN only while READY is high. READY rises 80 CLK periods (3.2 us) after
+       SLEEP falls, twice the longest wake simulated (1.64 us at ss_cold), and the wake bench
+       fails if a bias current has not settled when the data starts just before READY.
      - rows wake_overshoot (at most 110% of the settled high level) and wake_burst_on, every
        corner and crossed corner
    * - M7

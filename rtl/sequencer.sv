@@ -33,7 +33,7 @@ module sequencer (
   localparam [4:0] LAST_SLOT = 5'd17;
   localparam [5:0] CODE_MAX  = 6'd63;
 
-  localparam integer WAKE_PERIODS = 125;  // 5.0 us at 25 MHz
+  localparam integer WAKE_PERIODS = 80;   // 3.2 us at 25 MHz, twice the longest wake
   localparam [6:0]   WAKE_LAST    = WAKE_PERIODS - 1;
 
   function automatic [1:0] phase_of(input [4:0] slot);

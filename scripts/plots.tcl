@@ -7,15 +7,16 @@ proc fail {message} {
 }
 
 # RUN FOLDERS
-# The spec folder of a `signoff run` (or `signoff sim`) that holds the burst, system and model
-# benches' runs.
+# The spec folder of a `signoff run` (or `signoff sim`) that holds the burst, system, model and
+# wake benches' runs.
 set runs [lindex $argv 0]
 if {$runs eq ""} {
     set runs build/signoff/duiker_beam/spec
 }
 set inputs {}
 foreach corner {tt ss_cold ff_hot} {
-    lappend inputs [file join $runs burst $corner burst.dat] [file join $runs model $corner model_sweep.txt]
+    lappend inputs [file join $runs burst $corner burst.dat] [file join $runs model $corner model_sweep.txt] \
+        [file join $runs wake $corner wake.dat]
 }
 # signoff run names the system run's folder tt_code_offset_8, and signoff sim tt_code_offset_8.0.
 set system {}
@@ -44,7 +45,7 @@ if {[auto_execok gnuplot] eq ""} {
 if {[catch {exec gnuplot -e "runs='$runs'; system_run='$system'; out='doc'" scripts/plots.gp 2>@1} output] || [regexp -nocase {warning|error} $output]} {
     fail "gnuplot failed:\n$output"
 }
-foreach plot {burst_edges calibration_window model_temperature} {
+foreach plot {burst_edges calibration_window model_temperature wake} {
     set path [file join doc $plot.png]
     if {[file size $path] > 200000} {
         fail "$path is [file size $path] bytes, over 200 KB"

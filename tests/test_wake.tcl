@@ -119,6 +119,14 @@ test burst-on-short {a first phase that stays under 90% moves the turn-on to the
     list [near [dict get $result on] 10.675e-9 1e-13] [dict get $result phase]
 } -result {1 1}
 
+# The first falling edge 30 ps ahead of the settled ones still closes the first phase.
+test burst-on-early-edge {a first edge faster than the settled delay keeps the first phase} -body {
+    lassign [laser 1e-9 10.0] t y falls
+    set t [lreplace $t 4 5 5.47e-9 5.67e-9]
+    set result [measure::burst_on $t $y 0.0 $falls 10.0]
+    list [near [dict get $result on] 1.4e-9 1e-13] [dict get $result phase]
+} -result {1 0}
+
 test burst-on-few-edges {fewer than ten falling data edges fail} -body {
     lassign [laser 1e-9 10.0] t y falls
     measure::burst_on $t $y 0.0 [lrange $falls 0 8] 10.0

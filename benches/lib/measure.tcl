@@ -130,10 +130,14 @@ proc measure::ratio_db {high low} {
 }
 
 # BURST-ON FROM AN ENABLE EDGE
-# Turn-on within the first high phase after the enable edge. That phase closes where the settled
-# wave leaves the 90% level, one mean data-to-laser delay (from the last ten falling data edges)
-# after its falling data edge. Where the first phase does not settle, the later phases are tried
-# and the result names the phase that did (0 for the first).
+# Turn-on within the first high phase after the enable edge. A phase closes where its own falling
+# edge leaves the 90% level, looked for from its falling data edge up to the mean settled
+# data-to-laser delay (from the last ten falling data edges) plus a quarter period. The delay
+# drifts by tens of ps through a burst while VCASN recovers from its dip, so the settled delay
+# alone would close the first phase early or late. A phase whose current is already below 90%
+# at its data edge has no such crossing and closes at the settled delay. Where the first phase
+# does not settle, the later phases are tried and the result names the phase that did (0 for the
+# first).
 proc measure::burst_on {t y enable_on data_falls high} {
     if {[llength $data_falls] < 10} {
         error "measure: [llength $data_falls] falling data edges after the enable edge, need ten"
@@ -144,9 +148,13 @@ proc measure::burst_on {t y enable_on data_falls high} {
         if {$leave ne ""} {lappend delays [expr {$leave - $fall}]}
     }
     set delay [average $delays]
+    set quarter [expr {0.25 * ([lindex $data_falls end] - [lindex $data_falls 0]) / ([llength $data_falls] - 1)}]
     set phase 0
     foreach fall $data_falls {
-        set on [turn_on $t $y $enable_on [expr {$fall + $delay - 10e-12}] $high]
+        set own [first_after [waves::crossings $t $y [expr {0.9 * $high}] fall $fall \
+            [expr {$fall + $delay + $quarter}]] $fall]
+        set close [expr {$own ne "" ? $own - 1e-12 : $fall + $delay - 10e-12}]
+        set on [turn_on $t $y $enable_on $close $high]
         if {$on ne ""} {
             return [dict create on $on phase $phase]
         }

@@ -30,7 +30,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit 59a7b54, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit 6359089, which ran
 `signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
 output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
 layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
@@ -39,26 +39,45 @@ rows come from the real-number model with block parameters simulated at the same
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Burst-on, BEN to within 10% of the high level (ns) | 1.33 | 1.49 | 1.19 | at most 4 (stretch 2) |
-| Burst-off, BEN to below 20 uA (ns) | 0.98 | 1.15 | 0.92 | at most 3 |
+| Burst-on, BEN to within 10% of the high level (ns) | 1.40 | 1.54 | 1.29 | at most 4 (stretch 2) |
+| Burst-off, BEN to below 20 uA (ns) | 0.94 | 1.14 | 0.87 | at most 3 |
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
-| Fall, 80 to 20% (ns) | 0.22 | 0.20 | 0.34 | at most 1.5 |
-| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.51 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.16 / 0.17 | -0.13 / -0.13 | -0.55 / -0.55 | within 5 |
+| Fall, 80 to 20% (ns) | 0.21 | 0.20 | 0.22 | at most 1.5 |
+| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.75 | | | at most 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.17 / 0.18 | -0.13 / -0.18 | -0.56 / -0.56 | within 5 |
 | Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
-| Burst power after calibration, against 4 mW (%) | -0.44 | -0.97 | -1.13 | within 5 |
-| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.024 | 0.033 | 0.032 | at most 0.5 |
+| Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.12 | within 5 |
+| Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.70 | -0.13 / -0.13 | 0.09 / -0.35 | within 1 (project row) |
+| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.023 | 0.033 | 0.031 | at most 0.5 |
 | Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.35 | 0.35 | 0.37 | at most 1.5 (stretch 1) |
-| Model against transistors, locked mean monitor current (%) | 0.20 | -0.06 | 0.32 | within 3 |
-| TIA phase margin (deg) | 78.3 | 85.4 | 71.6 | at least 45 |
-| TIA closed-loop bandwidth (MHz) | 53.6 | 49.3 | 53.4 | at least 30 (project row) |
-| Bias start-up, supplies at 90% to all bias currents within 2% (us) | 3.36 | 4.04 | 2.75 | at most 10 |
+| Model against transistors, locked mean monitor current (%) | 0.15 | -0.10 | 0.31 | within 3 |
+| TIA phase margin (deg) | 78.3 | 85.3 | 71.6 | at least 45 |
+| TIA closed-loop bandwidth (MHz) | 53.4 | 49.4 | 53.2 | at least 30 (project row) |
+| Bias start-up, supplies at 90% to all bias currents within 2% (us) | 0.90 | 1.21 | 0.67 | at most 10 |
 | Bias DAC full scale at OUT = 1.5 V (mA) | 3.16 | 3.09 | 3.20 | 3.15 within 3% (project row) |
 | Modulation DAC full scale at OUT = 1.5 V (mA) | 12.62 | 12.35 | 12.78 | 12.6 within 3% (project row) |
 | Current at 0.8 V against 1.5 V on OUT, both codes at 63 (%) | 99.07 | 99.38 | 98.93 | at least 98 (project row) |
-| Carry step 31 to 32, bias / modulation, every one of 30 samples (LSB) | 0.68 to 1.25 / 0.76 to 1.34 | | | 0.5 to 1.5 (project rows) |
-| Static error, 3 sigma of 30 samples (%) | -1.99 to 1.65 | | | within 4 |
-| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.21 to 0.15 | | | within 0.24 (project row) |
+| Carry step 31 to 32, bias / modulation, every one of 30 samples (LSB) | 0.62 to 1.33 / 0.62 to 1.39 | | | 0.5 to 1.5 (project rows) |
+| Static error, 3 sigma of 30 samples (%) | -1.84 to 1.77 | | | within 4 |
+| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.22 to 0.15 | | | within 0.24 (project row) |
+
+Standby, wake and the data rates are project rows:
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| Standby current, VDD, VDDIO and laser supply, IREF excluded (uA) | 0.074 | 0.048 | 7.15 | at most 20 |
+| Wake, SLEEP falling to all bias currents within 2% (us) | 1.39 | 1.64 | 1.18 | at most 5 |
+| Largest laser current during the wake, BEN held high, against the high level (%) | 101.1 | 100.4 | 100.4 | at most 110 |
+| Burst-on from READY after the wake (ns) | 1.21 | 1.40 | 1.09 | at most 4 |
+| Burst-on at 20 / 200 MHz (ns) | 1.44 / 1.40 | 1.61 / 1.53 | 1.31 / 1.28 | at most 4 |
+| Rise at 20 / 200 MHz (ns) | 0.15 / 0.14 | 0.13 / 0.12 | 0.16 / 0.15 | at most 1.5 |
+| Fall at 20 / 200 MHz (ns) | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | at most 1.5 |
+| High pulse width less the half period, 20 / 200 MHz (ns) | -0.052 / -0.040 | -0.067 / -0.062 | -0.041 / -0.021 | within 0.1 |
+
+The 20 MHz rows take the data source at 400 mV peak-to-peak differential on the pins and 1.2 V of
+common mode, and the 200 MHz rows 400 mV at 0.8 V. The source swing that gives 400 mV at tt gives
+422 and 376 mV at ss_cold and ff_hot, because the on-chip termination moves with its corner. The
+100 MHz rows keep their conditions.
 
 The sequencer's rows are taken once, because no analog corner bears on them:
 
@@ -67,26 +86,32 @@ The sequencer's rows are taken once, because no analog corner bears on them:
 | Logic bench, failed checks | 0 | 0 |
 | Reset test, output bits X or Z after reset | 0 | 0 |
 | Routing DRC and antenna violations after the stock flow | 0 | 0 |
-| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.969 / 0.608 | at least 0 |
-| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.438 / 0.113 | at least 0 |
+| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 2.198 / 0.646 | at least 0 |
+| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.594 / 0.125 | at least 0 |
+| Leakage at ff, 100 C, 1.95 V (uA) | 3.97 | no row |
 
-The three planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
+The four planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
 reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
-its units fails stability_er, and a power-phase step that is not halved fails logic_bench. The
-layout fault of signoff/bias_stage.toml fails its LVS.
+its units fails stability_er, dac6's standby pull-down drawn on the reference diode's gate instead
+of the output fails standby_current, and a power-phase step that is not halved fails logic_bench.
+The layout fault of signoff/bias_stage.toml fails its LVS.
 
-The burst bench holds the modulation code at 40, which gave 7.89, 7.76 and 7.97 mA of modulation at tt,
-ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The R3 delay run (`make r3` on
-commit 59a7b54) moved the extinction ratio by 0.001 dB for 1 ns more delay in mon_ref's DATA path
-(doc/runs/r3_delay.txt).
+The burst bench holds the modulation code at 40, which gave 7.91, 7.77 and 7.98 mA of modulation
+at tt, ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The largest reversal on an
+edge of the 100 MHz burst (edge_reversal_ma, doc/notes/edge-reversal.md) was 0.018, 0.004 and
+0.011 mA. The data-to-light delay is in the datasheet, from `make delay` (doc/runs/delay.txt).
+The R3 delay run (`make r3` on commit 59a7b54) moved the extinction ratio by 0.001 dB for 1 ns more
+delay in mon_ref's DATA path (doc/runs/r3_delay.txt). It has not been run again since mon_ref's
+data buffer became two NOR gates for standby.
 
 ### Crossed corners
 
-signoff/duiker_beam_crossed.toml runs the burst, tia, startup and dac benches at four crossings
-of the specification's ranges that the locked corners do not reach: slow devices at -40 C with
-fast passives, fast devices at 85 C and 1.62 V with slow passives, slow devices at 85 C and
-1.62 V with the aged laser at its lock point, and fast devices at -40 C and 1.98 V. Its rows are
-the specification's limits, and it ended SIGNOFF PASS in the same run. `make crossed` also runs the
+signoff/duiker_beam_crossed.toml runs the burst, tia, startup, dac, standby and wake benches at
+four crossings of the specification's ranges that the locked corners do not reach: slow devices
+at -40 C with fast passives, fast devices at 85 C and 1.62 V with slow passives, slow devices at
+85 C and 1.62 V with the aged laser at its lock point, and fast devices at -40 C and 1.98 V. Its
+rows are the specification's limits and the standby and wake rows, and it ended SIGNOFF PASS in
+the same run. `make crossed` also runs the
 system bench at ss_hot from both code offsets and records every crossed run, with those of the
 first cut, in doc/runs/crossed.txt.
 
@@ -179,7 +204,7 @@ IREF line itself stays biased by the host's 10 uA, so nothing on it recharges at
 current is the host's and is not counted in the standby row.
 
 READY is made in the sequencer by counting CLK. It falls at once when SLEEP rises and rises on
-the 125th rising CLK edge after SLEEP falls (5.0 us at 25 MHz, one edge later if SLEEP's release
+the 80th rising CLK edge after SLEEP falls (3.2 us at 25 MHz, one edge later if SLEEP's release
 meets the first edge), and with the reset release when the sequencer is reset with SLEEP low.
 burst_ctl passes BEN only while READY is high, and a calibration window starts only on a CAL
 rising edge seen while READY is high. The host must therefore:
@@ -190,7 +215,16 @@ rising edge seen while READY is high. The host must therefore:
 
 The wake row takes every bias current to within 2% of its final value, VCASN last, and the
 laser stays dark until READY rises even with BEN held high, so the first burst after READY meets
-the burst-on limit. The sequencer's own leakage is not in the transistor benches, because it runs
+the burst-on limit.
+
+Two benches hold these rows. The standby bench (benches/standby.spice) runs a 100 MHz burst into
+3 us of standby with BEN held high, takes the current of VDD, VDDIO and the laser supply from the
+transient over its last microsecond, and prints VCASN, both mirror gates and the four cascode
+sources at the end. READY is a stimulus there, as the codes are, because the sequencer adds three
+times the CPU and the logic bench checks that READY falls with SLEEP. The wake bench
+(benches/wake.spice) runs the sequencer through d_cosim: it starts awake with the sequencer in
+reset, which gives each bias current's final value, enters standby for 1 us to discharge VCASN,
+and lowers SLEEP with BEN held high and CLK running, until READY lets the burst through. The sequencer's own leakage is not in the transistor benches, because it runs
 as RTL there; the flow prints it from the kit's ff 100 C, 1.95 V Liberty (flow.leakage_ua).
 
 ## Budgets
@@ -264,12 +298,12 @@ INTRST high. On top of those checks it runs these cases:
 | 7 | counts strobes, loads and HOLD periods of one window |
 | 8 | holds a code at 0 and at 63 and shortens a trade near bias code 63, for AT_LIMIT |
 | 9 | 40 random targets over temperature, aging, DAC gain and TIA offset, with a fixed seed |
-| 10 | raises SLEEP with CLK running, within the wake count, with CLK stopped and just after a falling edge; READY must fall with SLEEP and rise exactly 125 rising CLK edges after SLEEP falls |
+| 10 | raises SLEEP with CLK running, within the wake count, with CLK stopped and just after a falling edge; READY must fall with SLEEP and rise exactly 80 rising CLK edges after SLEEP falls |
 | 11 | holds CAL high through SLEEP, with CLK running and stopped; no window when READY rises, and the next CAL rising edge starts a window that locks |
 | 12 | raises CAL within the wake count and in standby; no window until CAL falls and rises again with READY high |
 | 13 | raises SLEEP in the power phase, the ratio phase, during HOLD with CLK stopped and after the last strobe; the codes and status of the window before stay, and CALSEL falls at once |
-| 14 | holds SLEEP high through a reset with and without CLK, and lets it fall inside a reset with and without CLK; READY rises 125 edges after SLEEP falls or with the reset release, and a CAL raised in reset starts nothing |
-| 15 | 200 us of standby with CLK stopped after a lock at bias code 0 with AT_LIMIT; codes, LOCKED and AT_LIMIT unchanged, READY after 125 edges |
+| 14 | holds SLEEP high through a reset with and without CLK, and lets it fall inside a reset with and without CLK; READY rises 80 edges after SLEEP falls or with the reset release, and a CAL raised in reset starts nothing |
+| 15 | 200 us of standby with CLK stopped after a lock at bias code 0 with AT_LIMIT; codes, LOCKED and AT_LIMIT unchanged, READY after 80 edges |
 
 logic.failures counts the failed checks. The reset test (benches/reset_tb.sv) asserts reset at
 power-up with CLK and CAL unknown, with CLK running and with CLK stopped (low and

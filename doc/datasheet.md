@@ -3,17 +3,20 @@
 duiker-beam is a burst-gated VCSEL driver IP for the illuminator of an indirect time-of-flight
 depth sensor, at transistor level on SKY130. It sinks a bias current and a 100 MHz modulation
 current from the laser cathode and gates both with BEN, so that the laser lights for each
-sub-frame within 1.5 ns of the enable edge. Two digital loops closed through the monitor
+sub-frame within 1.6 ns of the enable edge. Two digital loops closed through the monitor
 photodiode hold the average optical power and the extinction ratio over temperature and laser
 aging. One integrating comparator serves both loops, because the monitor error is swapped in
 polarity by the transmitted data in the extinction-ratio phase.
 
 - Bias 0 to 3.15 mA in 50 uA steps and modulation 0 to 12.6 mA in 200 uA steps, from two 6-bit
   current DACs on a 10 uA reference
-- Burst-on within 1.49 ns and burst-off within 1.15 ns at every corner
+- Burst-on within 1.54 ns and burst-off within 1.14 ns at every corner, at data rates from 20 to
+  200 MHz
 - Output current held to within 1.1% down to 0.8 V at the pin
 - 4 mW of mean light at 10 dB of extinction ratio, held within 0.04 dB and 0.37 dB from -40 to
   85 C with 10% of slope aging (model)
+- Standby with SLEEP at most 7.2 uA from the core, output and laser supplies, with the codes
+  kept and a wake of at most 1.64 us
 - 1.8 V core, 3.0 to 3.6 V output cascodes, -40 to 85 C
 
 ## Block diagram
@@ -22,19 +25,21 @@ polarity by the transmitted data in the extinction-ratio phase.
  DP,DN ─50Ω─►[predriver]──D,DB───────────────►[mod_stage]──► OUT ◄── laser cathode
                  ▲   └──DATA──┬─►[mon_ref]──► MON          └──► OUTB ◄── dump load
         TXCAL,CALSEL          │                ▲
- BEN ─────────►[burst_ctl]────┼──► steering pairs, OUT clamp
+ BEN,READY ───►[burst_ctl]────┼──► steering pairs, OUT clamp
  IREF ─►[bias_gen]─►[dac6 bias]─►[bias_stage]──► OUT, OUTB
              └─────►[dac6 mod]──► mod_stage tail
  MON ─►[tia]─►[swap]◄─DATA,ERMODE ─►[integrator]◄─DATA,CLK,HOLD,INTRST ─►[comparator]◄─CLK
- CLK,RST_N,CAL ─►[sequencer]◄─CMP
-                      └─► BIAS_CODE, MOD_CODE, TXCAL, CALSEL, ERMODE, INTRST, HOLD, LOCKED, AT_LIMIT
+ SLEEP ─► every bias branch, dac6 outputs, mon_ref
+ CLK,RST_N,CAL,SLEEP ─►[sequencer]◄─CMP
+                      └─► BIAS_CODE, MOD_CODE, TXCAL, CALSEL, ERMODE, INTRST, HOLD, LOCKED, AT_LIMIT, READY
 ```
 
 The modulation stage steers its tail current between OUT and OUTB with the data, and the bias
 stage sinks a constant current. BEN steers both tails to OUTB rather than switching them off, so
 the mirrors keep their operating point between bursts. The sequencer runs in calibration windows
 only. It drives the laser with a 12.5 MHz square wave through the predriver, reads the
-comparator and writes the two codes.
+comparator and writes the two codes. SLEEP turns every bias off between frames and keeps the
+codes, and the sequencer's READY lets BEN and CAL through again once the biases have recovered.
 
 ## Pins
 
@@ -50,11 +55,13 @@ comparator and writes the two codes.
 | IREF | in | 1.8 V | reference current, 10 uA into the IP |
 | CLK | in | 1.8 V CMOS | 25 MHz comparator and sequencer clock, running in calibration windows |
 | RST_N | in | 1.8 V CMOS | sequencer reset, asserted low asynchronously, released on CLK |
-| CAL | in | 1.8 V CMOS | calibration window, high with BEN high |
+| CAL | in | 1.8 V CMOS | calibration window, raised with BEN and READY high |
+| SLEEP | in | 1.8 V CMOS | standby, high turns every bias off and keeps the codes and status |
 | BIAS_INIT, MOD_INIT | in | 6 bit each | codes loaded at reset |
 | BIAS_CODE, MOD_CODE | out | 6 bit each | codes in use |
-| LOCKED | out | 1 bit | the last window completed its search, cleared when a window starts |
-| AT_LIMIT | out | 1 bit | a phase of the last window ended with a code held at 0 or 63, cleared when a window starts |
+| LOCKED | out | 1 bit | the last completed search finished; changes only when a search commits, cleared by reset |
+| AT_LIMIT | out | 1 bit | a phase of the last completed search ended with a code held at 0 or 63; changes only when a search commits, cleared by reset |
+| READY | out | 1 bit | the driver is awake; BEN and CAL are ignored while it is low |
 
 ## Operating conditions
 
@@ -64,7 +71,8 @@ comparator and writes the two codes.
 | VDDIO | 3.0 | 3.3 | 3.6 | V |
 | Temperature | -40 | 25 | 85 | C |
 | IREF | | 10 | | uA |
-| Data rate of DP, DN | | 100 | | MHz |
+| Data rate of DP, DN | 20 | 100 | 200 | MHz |
+| CLK from SLEEP falling to READY | | 25 | | MHz |
 | CLK in a calibration window | | 25 | | MHz |
 | OUT and OUTB | 0.8 | | VDDIO | V |
 
@@ -87,7 +95,7 @@ Minimum and maximum are taken over three corners, and typical is tt:
 The source column says where each figure comes from. Ext is the whole circuit with the two
 output stages simulated from their extracted layouts and the other blocks from their schematics,
 Sch is the schematic alone, and Model is the real-number model with block parameters of the same
-corner. Every figure comes from `bash .ci/run` on a clean clone of commit 59a7b54 unless its row
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit 6359089 unless its row
 names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -99,41 +107,73 @@ names another run.
 | Modulation DAC step | end points, into the laser | 195.2 | 199.8 | 202.7 | uA | Model records |
 | Integral nonlinearity, bias / modulation | end points, largest magnitude | | 0.16 / 0.15 | 0.29 / 0.26 | LSB | Model records |
 | Differential nonlinearity, bias / modulation | largest magnitude | | 0.12 / 0.12 | 0.18 / 0.17 | LSB | Model records |
-| Carry step, code 31 to 32, bias / modulation | 30 mismatch samples, tt | 0.68 / 0.76 | | 1.25 / 1.34 | LSB | Ext, dac bench |
+| Carry step, code 31 to 32, bias / modulation | 30 mismatch samples, tt | 0.62 / 0.62 | | 1.33 / 1.39 | LSB | Ext, dac bench |
 | Output current at 0.8 V | both codes at 63, against OUT at 1.5 V | 98.93 | 99.07 | 99.38 | % | Ext, dac bench |
-| Modulation current | code 40, 100 MHz | 7.76 | 7.89 | 7.97 | mA | Ext, burst bench |
+| Modulation current | code 40, 100 MHz | 7.77 | 7.91 | 7.98 | mA | Ext, burst bench |
 | **Switching** | 100 MHz, modulation code 40, bias at the lock point | | | | | |
-| Burst-on | BEN edge to within 10% of the high level, first high half-period | 1.19 | 1.33 | 1.49 | ns | Ext, burst bench |
-| Burst-off | BEN falling to below 20 uA | 0.92 | 0.98 | 1.15 | ns | Ext, burst bench |
+| Burst-on | BEN edge to within 10% of the high level, first high half-period | 1.29 | 1.40 | 1.54 | ns | Ext, burst bench |
+| Burst-off | BEN falling to below 20 uA | 0.87 | 0.94 | 1.14 | ns | Ext, burst bench |
 | Rise time | 20 to 80% | 0.12 | 0.14 | 0.15 | ns | Ext, burst bench |
-| Fall time | 80 to 20% | 0.20 | 0.22 | 0.34 | ns | Ext, burst bench |
-| High pulse width | 5 ns nominal | 4.93 | 4.97 | 5.00 | ns | Ext, burst bench |
+| Fall time | 80 to 20% | 0.20 | 0.21 | 0.22 | ns | Ext, burst bench |
+| High pulse width | 5 ns nominal | 4.93 | 4.96 | 4.98 | ns | Ext, burst bench |
+| Largest reversal on an edge | settled cycles | | 0.018 | 0.018 | mA | Ext, burst bench |
+| **Data rates** | 400 mV peak-to-peak differential on the pins at tt; 1.2 V common mode at 20 MHz, 0.8 V at 200 MHz | | | | | |
+| Burst-on | 20 / 200 MHz | 1.31 / 1.28 | 1.44 / 1.40 | 1.61 / 1.53 | ns | Ext, burst bench |
+| Rise time | 20 / 200 MHz | 0.13 / 0.12 | 0.15 / 0.14 | 0.16 / 0.15 | ns | Ext, burst bench |
+| Fall time | 20 / 200 MHz | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | ns | Ext, burst bench |
+| High pulse width less the half period | 20 / 200 MHz | -0.067 / -0.062 | -0.052 / -0.040 | -0.041 / -0.021 | ns | Ext, burst bench |
+| Data-to-light delay | 100 MHz, mean of both edges, see the table below | 0.69 | 0.75 | 0.87 | ns | Ext, make delay |
 | **Supply** | | | | | | |
-| Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.38 | 1.51 | 1.59 | mA | Ext, burst bench |
-| Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.89 | 10.44 | mA | Ext, burst bench |
+| Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
+| Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.90 | 10.60 | mA | Ext, burst bench |
+| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.074 | 7.15 | uA | Ext, standby bench |
+| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 3.97 | uA | flow |
+| **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
+| Wake time | every bias current within 2% of its final value | 1.18 | 1.39 | 1.64 | us | Ext, wake bench |
+| READY | after SLEEP falls, 80 rising CLK edges | | @READY@ | | us | Ext, wake bench |
+| Laser current before READY | | | 0 | 0 | mA | Ext, wake bench |
+| Largest laser current during the wake | against the settled high level | 100.4 | 101.1 | 101.1 | % | Ext, wake bench |
+| Burst-on from READY | first high half-period | 1.09 | 1.21 | 1.40 | ns | Ext, wake bench |
 | **Calibration** | | | | | | |
-| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.55 | 0.16 / 0.17 | 0.17 | % | Ext, system bench |
+| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.56 | 0.17 / 0.18 | 0.18 | % | Ext, system bench |
 | Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
-| Burst power after a window, against 4 mW | from codes 8 LSB high | -1.13 | -0.44 | -0.44 | % | Ext, system bench |
-| Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.99 | | 1.65 | % | Ext, offset bench |
-| Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.21 | | 0.15 | dB | Ext, offset bench |
-| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.024 | 0.033 | dB | Model |
+| Burst power after a window, against 4 mW | from codes 8 LSB high | -1.12 | -0.49 | -0.49 | % | Ext, system bench |
+| Extinction ratio of the 100 MHz burst less 10 dB | after a window from codes 8 LSB high and low | -0.70 | -0.22 / -0.70 | 0.09 | dB | Ext, system bench |
+| Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.84 | | 1.77 | % | Ext, offset bench |
+| Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.22 | | 0.15 | dB | Ext, offset bench |
+| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.023 | 0.033 | dB | Model |
 | Extinction ratio over temperature | as above, largest deviation from 10 dB | | 0.35 | 0.37 | dB | Model |
-| Model against transistors | mean monitor current at the model's locked codes | -0.06 | 0.20 | 0.32 | % | Model and Ext |
+| Model against transistors | mean monitor current at the model's locked codes | -0.10 | 0.15 | 0.31 | % | Model and Ext |
 | **Monitor TIA** | | | | | | |
-| Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.4 | deg | Sch, tia bench |
-| Closed-loop bandwidth | 2 pF photodiode | 49.3 | 53.6 | 53.6 | MHz | Sch, tia bench |
-| Bias start-up | supplies at 90% to every bias current within 2% | 2.75 | 3.36 | 4.04 | us | Ext, startup bench |
+| Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.3 | deg | Sch, tia bench |
+| Closed-loop bandwidth | 2 pF photodiode | 49.4 | 53.4 | 53.4 | MHz | Sch, tia bench |
+| Bias start-up | supplies at 90% to every bias current within 2% | 0.67 | 0.90 | 1.21 | us | Ext, startup bench |
 
 The typical lock figures give both starts (8 LSB high / 8 LSB low). Min and max of a row are the
 extremes over the corners, so a typical value can equal one of them. The rows marked Model records
 come from `make model-records` at commit 1f8c37a (doc/runs/model_records.txt), whose circuits and
 sequencer equal those of 59a7b54. They are the model's DAC tables, which the model bench
-simulates through the output stages into the laser at each corner.
+simulates through the output stages into the laser at each corner. The DACs have since gained
+only their standby switches, which are off while the driver is awake.
+
+### Data-to-light delay
+An iToF system calibrates its phase offset against the delay from the data's differential zero
+crossing to the laser current's 50% level. `make delay` took it from the burst bench at 100 MHz
+on commit 6359089 (doc/runs/delay.txt):
+
+| Corner | Temperature (C) | Mean (ns) | Rising edge (ns) | Falling edge (ns) |
+|---|---|---|---|---|
+| tt | -40 | 0.721 | 0.747 | 0.695 |
+| tt | 25 | 0.750 | 0.778 | 0.721 |
+| tt | 85 | 0.772 | 0.802 | 0.742 |
+| ss_cold | -40 | 0.868 | 0.910 | 0.826 |
+| ff_hot | 85 | 0.688 | 0.707 | 0.669 |
+
+At tt the delay moves by 0.4 ps/C. The rising edge is 0.04 to 0.08 ns slower than the falling one.
 
 ## Calibration
 
-A window starts when CAL rises with BEN high and CLK running. From the second rising edge of
+A window starts on a CAL rising edge seen while READY is high, with BEN high and CLK running. From the second rising edge of
 CLK the sequencer drives the laser with a 12.5 MHz square wave (TXCAL through the predriver) and
 makes 18 decisions, each in three comparator periods: one data period is integrated while CLK is
 low, the comparator strobes at its end, and the new code loads on the next falling edge and
@@ -157,8 +197,9 @@ them, and keeps the code that the sign of the sum favours.
 | Search ends, codes committed, LOCKED set | 55.5 to 56.5 comparator periods (56.25 periods, 2.25 us, in the system bench) |
 | CAL may fall | once LOCKED is high; the benches hold it for 64 periods |
 
-The committed codes drive the DACs whenever no search runs. A window cut short keeps the codes of
-the last completed search, with LOCKED low.
+The committed codes drive the DACs whenever no search runs. A window cut short by CAL falling or
+by SLEEP keeps the codes of the last completed search and their status, because LOCKED and
+AT_LIMIT change only when a search commits.
 
 ## Application notes
 
@@ -173,8 +214,23 @@ modulation stage's cascodes see the same swing on both sides.
 With BEN low both tails flow in OUTB, so the laser supply still delivers the whole bias and
 modulation current. At the lock point with modulation code 40 this is 9.9 mA (tt), or 33 mW from
 a 3.3 V supply, of which 4.9 mW is in a 50 ohm dump. Keeping the mirrors running is what gives
-the 1.5 ns burst-on. A host that idles for long can read BIAS_CODE and MOD_CODE, reset with both
-INIT codes at 0, and before the next burst reset again with the codes it read.
+the 1.5 ns burst-on. A host that idles for longer than the wake time parks the driver with SLEEP
+instead.
+
+### Parking the driver between frames
+Raise SLEEP whenever the laser stays dark for longer than a few microseconds, for example
+between frames. Every bias branch turns off, the output-stage mirror gates and VCASN are pulled
+to VSS, and BIAS_CODE, MOD_CODE, LOCKED and AT_LIMIT are kept, so the next frame needs no new
+calibration. The standby current of the analog blocks from VDD, VDDIO and the laser supply is at
+most 7.2 uA at the three corners (ff_hot), and the sequencer's leakage adds at most 4.0 uA (ff,
+100 C and 1.95 V), 11.1 uA in all. The host's 10 uA into IREF flows on in standby, so that
+nothing on the IREF line recharges at wake.
+
+To wake the driver, lower SLEEP with CLK running. The biases are within 2% of their final values
+after at most 1.64 us, and READY rises on the 80th rising CLK edge after SLEEP falls (3.2 us
+at 25 MHz). BEN may stay high through the wake: burst_ctl takes it only while READY is high, so
+the laser stays dark and the first burst starts at READY, within 1.40 ns. A CAL held high
+through standby starts no window. Take it low and raise it again after READY to calibrate.
 
 ### Calibration windows and cold start
 A window from codes within the search's reach (31 bias codes, then 15 trades, then 7 bias codes)
@@ -205,7 +261,7 @@ routed by the stock OpenROAD flow for sky130hd (flow/).
 |---|---|---|---|
 | mod_stage | 559.1 x 133.0 | 74,383 | mostly the 100 pF on VCASN in two MIM banks |
 | bias_stage | 34.2 x 57.0 | 1,949 | |
-| sequencer | 126.0 x 125.1 | 15,765 | 665 cells after synthesis, 5,598 um2 placed at 43% of the core, no routing or antenna violation, worst setup slack 1.97 ns (ss, 1.60 V, -40 C) and hold slack 0.11 ns (ff, 1.95 V, -40 C) with a 5% derate |
+| sequencer | 126.0 x 125.1 | 15,765 | 723 cells after synthesis, 6,362 um2 placed at 48% of the core, no routing or antenna violation, worst setup slack 2.20 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
 
 The output stages' pictures are made from `make layout` by `make layout-png`, and the
 sequencer's from the GDS of the flow run in the CI run above.
