@@ -828,6 +828,19 @@ module logic_tb;
   // Every phase that did not end at a limit must end on one of the two codes around its own
   // target, and the lock must meet the mean and ratio rows. AT_LIMIT is expected only where the
   // first phase needs bias beyond the DAC at the starting modulation code.
+  // A window that ends with the bias held at 63: the bias DAC at 75% of its full scale, 85 C and
+  // 10% aging want bias beyond 63.
+  task automatic window_at_bias_limit;
+    integer bias, modulation;
+    nominal_plant;
+    plant.temperature = 85.0;
+    plant.aging = 0.1;
+    set_dacs(0.75, 0.0, 1.0, 0.0);
+    find_lock(bias, modulation);
+    reset_to(50, modulation);
+    run_window;
+  endtask
+
   task automatic check_lock(input string label);
     integer bias, modulation, best_bias, best_mod, phase;
     real    monitor, ratio, periods;
@@ -1194,14 +1207,7 @@ module logic_tb;
     // Each DAC fault is followed by a window with the fault mostly undone. The flag must stay
     // high through that window and clear at its commit.
     begin_case("8 AT_LIMIT with a code held at a limit");
-    // Bias DAC at 75% of its full scale, 85 C and 10% aging: bias wanted beyond 63.
-    nominal_plant;
-    plant.temperature = 85.0;
-    plant.aging = 0.1;
-    set_dacs(0.75, 0.0, 1.0, 0.0);
-    find_lock(lock_bias, lock_mod);
-    reset_to(50, lock_mod);
-    run_window;
+    window_at_bias_limit;
     $display("  bias short: codes %0d/%0d, AT_LIMIT %b, power error at 63 %0.2f", bias_code,
              mod_code, at_limit, power_error(63, mod_code));
     check(at_limit === 1'b1 && bias_code == 63 && power_error(63, mod_code) < 0.0,
@@ -1427,13 +1433,7 @@ module logic_tb;
     // The window before ends at the bias limit, so its status differs from what the cut windows
     // would have committed.
     begin_case("13 SLEEP inside a window");
-    nominal_plant;
-    plant.temperature = 85.0;
-    plant.aging = 0.1;
-    set_dacs(0.75, 0.0, 1.0, 0.0);
-    find_lock(lock_bias, lock_mod);
-    reset_to(50, lock_mod);
-    run_window;
+    window_at_bias_limit;
     check(locked === 1'b1 && at_limit === 1'b1 && bias_code == 63, "no lock at the bias limit before the cuts");
     close_window;
     set_dacs(1.0, 0.0, 1.0, 0.0);
