@@ -30,7 +30,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit 6359089, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit 6bc3d48, which ran
 `signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
 output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
 layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
@@ -44,7 +44,7 @@ rows come from the real-number model with block parameters simulated at the same
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
 | Fall, 80 to 20% (ns) | 0.21 | 0.20 | 0.22 | at most 1.5 |
 | Supply current, VDD and VDDIO, 100 MHz (mA) | 1.75 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.17 / 0.18 | -0.13 / -0.18 | -0.56 / -0.56 | within 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.17 / 0.18 | -0.13 / -0.19 | -0.56 / -0.56 | within 5 |
 | Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
 | Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.12 | within 5 |
 | Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.70 | -0.13 / -0.13 | 0.09 / -0.35 | within 1 (project row) |
@@ -65,14 +65,14 @@ Standby, wake and the data rates are project rows:
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Standby current, VDD, VDDIO and laser supply, IREF excluded (uA) | 0.074 | 0.048 | 7.15 | at most 20 |
+| Standby current, VDD, VDDIO and laser supply, IREF excluded (uA) | 0.073 | 0.048 | 7.10 | at most 20 |
 | Wake, SLEEP falling to all bias currents within 2% (us) | 1.39 | 1.64 | 1.18 | at most 5 |
 | Largest laser current during the wake, BEN held high, against the high level (%) | 101.1 | 100.4 | 100.4 | at most 110 |
-| Burst-on from READY after the wake (ns) | 1.21 | 1.40 | 1.09 | at most 4 |
+| Burst-on from READY after the wake (ns) | 1.20 | 1.40 | 1.09 | at most 4 |
 | Burst-on at 20 / 200 MHz (ns) | 1.44 / 1.40 | 1.61 / 1.53 | 1.31 / 1.28 | at most 4 |
 | Rise at 20 / 200 MHz (ns) | 0.15 / 0.14 | 0.13 / 0.12 | 0.16 / 0.15 | at most 1.5 |
 | Fall at 20 / 200 MHz (ns) | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | at most 1.5 |
-| High pulse width less the half period, 20 / 200 MHz (ns) | -0.052 / -0.040 | -0.067 / -0.062 | -0.041 / -0.021 | within 0.1 |
+| High pulse width less the half period, 20 / 200 MHz (ns) | -0.055 / -0.040 | -0.066 / -0.062 | -0.041 / -0.021 | within 0.1 |
 
 The 20 MHz rows take the data source at 400 mV peak-to-peak differential on the pins and 1.2 V of
 common mode, and the 200 MHz rows 400 mV at 0.8 V. The source swing that gives 400 mV at tt gives
@@ -86,9 +86,9 @@ The sequencer's rows are taken once, because no analog corner bears on them:
 | Logic bench, failed checks | 0 | 0 |
 | Reset test, output bits X or Z after reset | 0 | 0 |
 | Routing DRC and antenna violations after the stock flow | 0 | 0 |
-| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 2.198 / 0.646 | at least 0 |
-| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.594 / 0.125 | at least 0 |
-| Leakage at ff, 100 C, 1.95 V (uA) | 3.97 | no row |
+| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 2.433 / 0.470 | at least 0 |
+| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.644 / 0.127 | at least 0 |
+| Leakage at ff, 100 C, 1.95 V (uA) | 4.01 | no row |
 
 The four planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
 reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
@@ -141,7 +141,7 @@ same order on a smaller scale. OUT, OUTB and VSS carry at least 1 um of metal a 
 
 The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py), which also
 renders the sequencer from the stock flow's GDS. In the CI run above the flow placed the
-sequencer's 665 cells on a 126.0 x 125.1 um die (5,598 um2 of cells and taps, 43% of the core).
+sequencer's 721 cells on a 126.0 x 125.1 um die (6,354 um2 of cells and taps, 48% of the core).
 
 Schematic against layout, burst bench, the two output stages' schematics without wire loads
 against their extractions:

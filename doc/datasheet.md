@@ -15,7 +15,7 @@ polarity by the transmitted data in the extinction-ratio phase.
 - Output current held to within 1.1% down to 0.8 V at the pin
 - 4 mW of mean light at 10 dB of extinction ratio, held within 0.04 dB and 0.37 dB from -40 to
   85 C with 10% of slope aging (model)
-- Standby with SLEEP at most 7.2 uA from the core, output and laser supplies, with the codes
+- Standby with SLEEP at most 7.1 uA from the core, output and laser supplies, with the codes
   kept and a wake of at most 1.64 us
 - 1.8 V core, 3.0 to 3.6 V output cascodes, -40 to 85 C
 
@@ -95,7 +95,7 @@ Minimum and maximum are taken over three corners, and typical is tt:
 The source column says where each figure comes from. Ext is the whole circuit with the two
 output stages simulated from their extracted layouts and the other blocks from their schematics,
 Sch is the schematic alone, and Model is the real-number model with block parameters of the same
-corner. Every figure comes from `bash .ci/run` on a clean clone of commit 6359089 unless its row
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit 6bc3d48 unless its row
 names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -121,19 +121,19 @@ names another run.
 | Burst-on | 20 / 200 MHz | 1.31 / 1.28 | 1.44 / 1.40 | 1.61 / 1.53 | ns | Ext, burst bench |
 | Rise time | 20 / 200 MHz | 0.13 / 0.12 | 0.15 / 0.14 | 0.16 / 0.15 | ns | Ext, burst bench |
 | Fall time | 20 / 200 MHz | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | ns | Ext, burst bench |
-| High pulse width less the half period | 20 / 200 MHz | -0.067 / -0.062 | -0.052 / -0.040 | -0.041 / -0.021 | ns | Ext, burst bench |
+| High pulse width less the half period | 20 / 200 MHz | -0.066 / -0.062 | -0.055 / -0.040 | -0.041 / -0.021 | ns | Ext, burst bench |
 | Data-to-light delay | 100 MHz, mean of both edges, see the table below | 0.69 | 0.75 | 0.87 | ns | Ext, make delay |
 | **Supply** | | | | | | |
 | Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
 | Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.90 | 10.60 | mA | Ext, burst bench |
-| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.074 | 7.15 | uA | Ext, standby bench |
-| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 3.97 | uA | flow |
+| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
+| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.01 | uA | flow |
 | **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
 | Wake time | every bias current within 2% of its final value | 1.18 | 1.39 | 1.64 | us | Ext, wake bench |
-| READY | after SLEEP falls, 80 rising CLK edges | | @READY@ | | us | Ext, wake bench |
+| READY | after SLEEP falls, 80 rising CLK edges | | 3.17 | | us | Ext, wake bench |
 | Laser current before READY | | | 0 | 0 | mA | Ext, wake bench |
 | Largest laser current during the wake | against the settled high level | 100.4 | 101.1 | 101.1 | % | Ext, wake bench |
-| Burst-on from READY | first high half-period | 1.09 | 1.21 | 1.40 | ns | Ext, wake bench |
+| Burst-on from READY | first high half-period | 1.09 | 1.20 | 1.40 | ns | Ext, wake bench |
 | **Calibration** | | | | | | |
 | Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.56 | 0.17 / 0.18 | 0.18 | % | Ext, system bench |
 | Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
@@ -159,7 +159,7 @@ only their standby switches, which are off while the driver is awake.
 ### Data-to-light delay
 An iToF system calibrates its phase offset against the delay from the data's differential zero
 crossing to the laser current's 50% level. `make delay` took it from the burst bench at 100 MHz
-on commit 6359089 (doc/runs/delay.txt):
+on commit 6359089, whose circuits equal those of 6bc3d48 (doc/runs/delay.txt):
 
 | Corner | Temperature (C) | Mean (ns) | Rising edge (ns) | Falling edge (ns) |
 |---|---|---|---|---|
@@ -222,7 +222,7 @@ Raise SLEEP whenever the laser stays dark for longer than a few microseconds, fo
 between frames. Every bias branch turns off, the output-stage mirror gates and VCASN are pulled
 to VSS, and BIAS_CODE, MOD_CODE, LOCKED and AT_LIMIT are kept, so the next frame needs no new
 calibration. The standby current of the analog blocks from VDD, VDDIO and the laser supply is at
-most 7.2 uA at the three corners (ff_hot), and the sequencer's leakage adds at most 4.0 uA (ff,
+most 7.1 uA at the three corners (ff_hot), and the sequencer's leakage adds at most 4.0 uA (ff,
 100 C and 1.95 V), 11.1 uA in all. The host's 10 uA into IREF flows on in standby, so that
 nothing on the IREF line recharges at wake.
 
@@ -261,7 +261,7 @@ routed by the stock OpenROAD flow for sky130hd (flow/).
 |---|---|---|---|
 | mod_stage | 559.1 x 133.0 | 74,383 | mostly the 100 pF on VCASN in two MIM banks |
 | bias_stage | 34.2 x 57.0 | 1,949 | |
-| sequencer | 126.0 x 125.1 | 15,765 | 723 cells after synthesis, 6,362 um2 placed at 48% of the core, no routing or antenna violation, worst setup slack 2.20 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
+| sequencer | 126.0 x 125.1 | 15,765 | 721 cells after synthesis, 6,354 um2 placed at 48% of the core, no routing or antenna violation, worst setup slack 2.43 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
 
 The output stages' pictures are made from `make layout` by `make layout-png`, and the
 sequencer's from the GDS of the flow run in the CI run above.
@@ -284,6 +284,11 @@ Laser current at the BEN edges at the three corners (burst bench, Ext).
 
 Codes at each load and laser light through a calibration window at tt from codes 8 LSB high,
 followed by the 100 MHz burst (system bench, Ext).
+
+![Wake](wake.png)
+
+VCASN from SLEEP falling, and the laser current around READY with BEN held high through the
+wake, at the three corners (wake bench, Ext).
 
 ![Model over temperature](model_temperature.png)
 
