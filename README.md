@@ -199,13 +199,15 @@ sinks and the PMOS distribution hang on a switched copy of the IREF line, the VC
 the tail references of the predriver, TIA and integrator are pulled to VSS, VCASN is pulled to
 VSS with the VDDIO mirror held off through its own level shifter, both DAC outputs (the
 output-stage mirror gates) are pulled to VSS, mon_ref's two branches are switched off and the
-predriver's input-stage outputs are pulled to VDD so that its logic rests at defined levels. The
+predriver's input-stage outputs are pulled to VDD, with its cross-coupled pair's pull-up opened,
+so that its logic rests at defined levels without a fight. The
 IREF line itself stays biased by the host's 10 uA, so nothing on it recharges at wake. That
 current is the host's and is not counted in the standby row.
 
 READY is made in the sequencer by counting CLK. It falls at once when SLEEP rises and rises on
 the 80th rising CLK edge after SLEEP falls (3.2 us at 25 MHz, one edge later if SLEEP's release
 meets the first edge), and with the reset release when the sequencer is reset with SLEEP low.
+The count is about twice the longest wake simulated (1.64 us at ss_cold).
 burst_ctl passes BEN only while READY is high, and a calibration window starts only on a CAL
 rising edge seen while READY is high. The host must therefore:
 
@@ -213,9 +215,10 @@ rising edge seen while READY is high. The host must therefore:
 - take CAL low and raise it again after READY rises if it held CAL high through standby,
 - hold RST_N low after power-up until the supplies and biases are up (the start-up row, 10 us).
 
-The wake row takes every bias current to within 2% of its final value, VCASN last, and the
-laser stays dark until READY rises even with BEN held high, so the first burst after READY meets
-the burst-on limit.
+The wake row takes every bias current to within 2% of its final value, VCASN last. The VCASN
+replica runs at 300 uA so that its 100 pF recharges in about 1.4 us (doc/notes/vcasn-wake.md).
+The laser stays dark until READY rises even with BEN held high, so the first burst after READY
+meets the burst-on limit.
 
 Two benches hold these rows. The standby bench (benches/standby.spice) runs a 100 MHz burst into
 3 us of standby with BEN held high, takes the current of VDD, VDDIO and the laser supply from the
@@ -224,8 +227,10 @@ sources at the end. READY is a stimulus there, as the codes are, because the seq
 times the CPU and the logic bench checks that READY falls with SLEEP. The wake bench
 (benches/wake.spice) runs the sequencer through d_cosim: it starts awake with the sequencer in
 reset, which gives each bias current's final value, enters standby for 1 us to discharge VCASN,
-and lowers SLEEP with BEN held high and CLK running, until READY lets the burst through. The sequencer's own leakage is not in the transistor benches, because it runs
-as RTL there; the flow prints it from the kit's ff 100 C, 1.95 V Liberty (flow.leakage_ua).
+and lowers SLEEP with BEN held high and CLK running, until READY lets the burst through.
+
+The sequencer's own leakage is not in the transistor benches, because it runs as RTL there. The
+flow prints it from the kit's ff 100 C, 1.95 V Liberty (flow.leakage_ua).
 
 ## Budgets
 
