@@ -29,5 +29,6 @@ and the approach 0.2 us a time constant. The extra 240 uA from VDDIO raises the 
 from 1.51 to 1.74 mA (burst bench at tt, commit d489518), against 5 mA. A comparator-released
 boost, which the plan allowed, was not needed.
 
-With the fix the wake bench gave 1.48, 1.71 and 1.28 us at tt, ss_cold and ff_hot (the replica
-last at each), and the startup bench 1.25 us at ss_cold against 4.04 us before.
+With the fix the wake bench gave 1.39, 1.64 and 1.18 us at tt, ss_cold and ff_hot, and 1.18 to
+1.60 us at the crossed corners, the replica last at each, and the startup bench 0.67 to 1.21 us
+against 2.75 to 4.04 us before (clean-clone CI run of 6bc3d48).
