@@ -14,7 +14,7 @@ Cref IREF VSS 1p $ bench pin and route
 * The IREF line stays biased in standby, so it needs no recharge at wake. The DAC sinks and the
 * PMOS distribution hang on a copy of it behind a pass gate, which carries no DC current and so
 * adds no mirror error, and a pull-down turns them off.
-Xgaten NREFS AWAKE IREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT, IREF sits near 0.7 V and VDD can be 1.62 V
+Xgaten NREFS AWAKE IREF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low VT, IREF sits near 0.8 V and VDD can be 1.62 V
 Xgatep NREFS SLEEP IREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt length
 Xgateoff NREFS SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties 2.3 pF of sink gates
 
@@ -58,7 +58,7 @@ Xrcs NCS VSS VSS sky130_fd_pr__res_high_po w=6 l=20 $ 1.1 kohm, 0.33 V at 300 uA
 * A floating VCASN would leak up toward VDDIO through the replica PMOS and overstress the core
 * devices under the cascodes, so it is pulled to VSS. The VDDIO mirror is held off through its
 * own level shifter, so the pull-down carries no current.
-Xcasoff VCASN SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties 100 pF within 0.5 us at ss_cold, where its gate sees 1.62 V
+Xcasoff VCASN SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, its gate sees only 1.62 V at ss_cold; empties 100 pF well within 1 us
 Xlsn LSN SLEEP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ overpowers lsa with a 1.62 V gate
 Xlsnb LSP AWAKE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches lsn
 Xlsa LSN LSP VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the pull-down wins

@@ -46,7 +46,7 @@ Xinvp5 B5N B5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 Xslpn AWAKE SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 Xslpp AWAKE SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xrefoff IREFP AWAKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the sources off while the sink is off
-Xoutoff IOUT SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, leaks under 0.1% of the 1 uA bias LSB at 85 C
+Xoutoff IOUT SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for little leakage from the mirror gate
 
 * WIRE LOAD
 Cw_iout IOUT VSS 20f $ route to the output-stage mirror
