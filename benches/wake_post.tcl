@@ -35,9 +35,9 @@ set vcasn [waves::column $data vcasn]
 puts [format "vcasn_at_wake_v = %.4f" [waves::value_at $t $vcasn $sleep_off]]
 
 # BIAS CURRENTS WITHIN 2%
-# The currents must have settled against their final values half a data
-# bit before the first data edge, shortly before READY, because the data moves the tails through
-# the input pairs and mon_ref, and the burst that READY lets through kicks VCASN and its replica.
+# The currents must have settled against their final values half a data bit before the first
+# data edge, shortly before READY, because the data moves the tails through the input pairs and
+# mon_ref, and the burst that READY lets through kicks VCASN and its replica.
 set data_on [lindex [waves::crossings $t $differential 0 rise $sleep_off] 0]
 if {$data_on eq "" || $data_on > $ready_on} {
     error "wake: the data does not start between SLEEP falling and READY rising"
