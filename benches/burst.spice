@@ -69,7 +69,7 @@ vdump OUTBL OUTB 0
 
 * ngspice does not evaluate parameter expressions in a tran command of .control, so the
 * analysis stays here and .control runs it.
-.tran 0.2n {tben+tburst+15n}
+.tran 0.2n {tben+tburst+15n} 0 0.5n
 
 .control
 set num_threads=1

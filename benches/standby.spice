@@ -19,10 +19,10 @@ vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
 
 * DATA, 100 MHz FROM 50 OHM, THEN IDLE LOW
-vdraw DRAW 0 PULSE(-1 1 0 {tedge} {tedge} {tbit-tedge} {2*tbit})
-vdrun DRUN 0 PWL(0 1 {tdata_stop} 1 {tdata_stop+tedge} 0)
-bdp DPS 0 V = {vcm} + {vswing}*(v(DRAW)*v(DRUN) + v(DRUN) - 1)
-bdn DNS 0 V = {vcm} - {vswing}*(v(DRAW)*v(DRUN) + v(DRUN) - 1)
+* The sources stop after their last period, so that no edge breakpoint holds the time step
+* short through the standby.
+vdp DPS 0 PULSE({vcm-vswing} {vcm+vswing} 0 {tedge} {tedge} {tbit-tedge} {2*tbit} {floor(tdata_stop/(2*tbit)+0.5)})
+vdn DNS 0 PULSE({vcm+vswing} {vcm-vswing} 0 {tedge} {tedge} {tbit-tedge} {2*tbit} {floor(tdata_stop/(2*tbit)+0.5)})
 rdp DPS DP 50
 rdn DNS DN 50
 

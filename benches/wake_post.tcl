@@ -1,6 +1,34 @@
 source [file join [file dirname [info script]] lib wake.tcl]
 
-set data [waves::bench_record wake.dat $argv]
+# BIAS CURRENTS
+# Drain currents of one unit device in every bias branch, by their names in the records.
+set currents {
+    dac_bias        @m.xdut.xdac_bias.xsrc5.msky130_fd_pr__pfet_01v8[id]
+    dac_mod         @m.xdut.xdac_mod.xsrc5.msky130_fd_pr__pfet_01v8[id]
+    tia_tail        @m.xdut.xtia.xtail1.msky130_fd_pr__nfet_01v8[id]
+    integrator_tail @m.xdut.xintegrator.xtaila1.msky130_fd_pr__nfet_01v8[id]
+    mon_ref_unit    @m.xdut.xmon_ref.xbase.msky130_fd_pr__nfet_01v8[id]
+    predriver_tail  @m.xdut.xpredriver.xtaila.msky130_fd_pr__nfet_01v8[id]
+    vcasn_replica   @m.xdut.xbias_gen.xncr.msky130_fd_pr__nfet_g5v0d10v5[id]
+}
+
+# FINAL VALUES
+# The awake run starts from the operating point with SLEEP low and READY low, so no burst runs,
+# and the mean over its last 200 ns is each current's final value.
+set awake [wake::magnitudes [waves::bench_record wake_awake.dat $argv] $currents]
+set awake_t [waves::column $awake time]
+set awake_end [lindex $awake_t end]
+if {$awake_end < 250e-9} {
+    error "wake: the awake run ends after only [expr {$awake_end * 1e9}] ns"
+}
+if {[waves::max_in $awake_t [waves::column $awake v(sleep)] 0 $awake_end] > 0.1} {
+    error "wake: SLEEP is not low in the awake run"
+}
+set finals [wake::window_means $awake_t $awake [dict keys $currents] [expr {$awake_end - 200e-9}] $awake_end]
+
+# STANDBY AND WAKE
+# The record starts in standby from its operating point.
+set data [wake::magnitudes [waves::bench_record wake.dat $argv] $currents]
 set t [waves::column $data time]
 set end [lindex $t end]
 set laser [waves::column $data v(ild)]
@@ -8,30 +36,18 @@ set sleep [waves::column $data v(sleep)]
 set ready [waves::column $data v(ready)]
 set differential [waves::difference $data v(dp) v(dn)]
 set threshold [expr {0.5 * [waves::max_in $t $sleep [lindex $t 0] $end]}]
-set currents {dac_bias dac_mod tia_tail integrator_tail mon_ref_unit predriver_tail vcasn_replica}
-
-# STANDBY AND WAKE
-set sleep_on [lindex [waves::crossings $t $sleep $threshold rise] 0]
-if {$sleep_on eq ""} {
-    error "wake: SLEEP does not rise in the record"
+if {[lindex $sleep 0] < $threshold} {
+    error "wake: the record does not start in standby"
 }
-set sleep_off [lindex [waves::crossings $t $sleep $threshold fall $sleep_on] 0]
+set sleep_off [lindex [waves::crossings $t $sleep $threshold fall] 0]
 if {$sleep_off eq ""} {
-    error "wake: SLEEP does not fall after it rises"
+    error "wake: SLEEP does not fall in the record"
 }
 set ready_on [lindex [waves::crossings $t $ready $threshold rise $sleep_off] 0]
 if {$ready_on eq ""} {
     error "wake: READY does not rise after SLEEP falls"
 }
-
-# FINAL VALUES
-# The record starts awake from the operating point, with the sequencer in reset so that no
-# burst runs, and the mean over the 200 ns before SLEEP rises is each current's final value.
-if {$sleep_on < 250e-9} {
-    error "wake: SLEEP rises after only [expr {$sleep_on * 1e9}] ns awake"
-}
-set finals [wake::window_means $t $data $currents [expr {$sleep_on - 200e-9}] $sleep_on]
-set vcasn [waves::column $data vcasn]
+set vcasn [waves::column $data v(xdut.vcasn)]
 puts [format "vcasn_at_wake_v = %.4f" [waves::value_at $t $vcasn $sleep_off]]
 
 # BIAS CURRENTS WITHIN 2%

@@ -62,29 +62,77 @@ if {$failed != [llength [lsort -unique $listed]]} {
 }
 
 # SIGNOFF
+# The configurations run side by side, so that no core stands idle while one of them finishes
+# its longest run. Each takes a share of the cores by its number of benches, at least one, and
+# the shares may add up to more than the machine has while the small ones run.
 if {[auto_execok signoff] eq ""} {
     fail "the signoff command is not installed"
 }
-set verdicts {}
+if {[catch {exec nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    fail "cannot count the cores: $cores"
+}
+set configs {}
 foreach config [lsort [glob -nocomplain [file join signoff *.toml]]] {
-    if {[string match *.limits.toml $config]} continue
-    puts "signoff run $config"
-    set channel [open "|signoff run $config 2>@1" r]
-    set last ""
-    while {[gets $channel line] >= 0} {
-        puts $line
-        if {[string trim $line] ne ""} {set last $line}
+    if {![string match *.limits.toml $config]} {lappend configs $config}
+}
+if {![llength $configs]} {
+    fail "no configuration in signoff/"
+}
+proc bench_count {config} {
+    set channel [open $config r]
+    set count [regexp -all -line {^\[\[bench\]\]} [read $channel]]
+    close $channel
+    return [expr {max(1, $count)}]
+}
+set most 1
+foreach config $configs {
+    set most [expr {max($most, [bench_count $config])}]
+}
+
+proc collect {config channel} {
+    global signoff_log finished
+    if {[gets $channel line] >= 0} {
+        append signoff_log($config) $line \n
+        return
     }
-    # The verdict line decides, and signoff's exit code agrees with it.
-    catch {close $channel}
-    lappend verdicts $config $last
-    if {![regexp {^SIGNOFF (PASS|OPEN)} $last]} {
-        print_pending
-        fail "$config ended '$last'"
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        # The verdict line decides, and signoff's exit code agrees with it.
+        catch {close $channel}
+        set finished($config) [clock seconds]
     }
 }
-if {![llength $verdicts]} {
-    fail "no configuration in signoff/"
+
+set started [clock seconds]
+foreach config $configs {
+    set share [expr {max(1, ($cores * [bench_count $config] + $most - 1) / $most)}]
+    set signoff_log($config) ""
+    set channel [open "|signoff run $config -j $share 2>@1" r]
+    fconfigure $channel -blocking 0 -buffering line
+    fileevent $channel readable [list collect $config $channel]
+    puts "signoff run $config -j $share"
+}
+while {[array size finished] < [llength $configs]} {
+    vwait finished
+}
+
+set verdicts {}
+set failed {}
+foreach config $configs {
+    puts "\nsignoff run $config ([expr {$finished($config) - $started}] s)"
+    puts -nonewline $signoff_log($config)
+    set last ""
+    foreach line [split $signoff_log($config) \n] {
+        if {[string trim $line] ne ""} {set last $line}
+    }
+    lappend verdicts $config $last
+    if {![regexp {^SIGNOFF (PASS|OPEN)} $last]} {
+        lappend failed "$config ended '$last'"
+    }
+}
+if {[llength $failed]} {
+    print_pending
+    fail [join $failed "; "]
 }
 
 # PENDING

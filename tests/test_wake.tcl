@@ -46,6 +46,21 @@ proc laser {first_rise first_level} {
     return [list $t $y $falls]
 }
 
+# MAGNITUDES
+test magnitudes-known {a sink and a source column become positive currents} -body {
+    set data [dict create time {0.0 1e-6} {@m.x1[id]} {-2e-5 -3e-5} {@m.x2[id]} {4e-5 5e-5}]
+    set data [wake::magnitudes $data {sink @m.X1[id] source @m.x2[id]}]
+    list [dict get $data sink] [dict get $data source]
+} -result {{2e-5 3e-5} {4e-5 5e-5}}
+
+test magnitudes-missing {a current missing from the record fails} -body {
+    wake::magnitudes [dict create time {0.0 1e-6}] {gone @m.x9[id]}
+} -returnCodes error -match glob -result {*no column @m.x9*}
+
+test magnitudes-none {an empty list of currents fails} -body {
+    wake::magnitudes [dict create time {0.0 1e-6}] {}
+} -returnCodes error -match glob -result {*no currents*}
+
 # FINAL VALUES
 test means-known {window means of a ramp and a constant} -body {
     set t {0.0 1e-6 2e-6}

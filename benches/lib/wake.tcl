@@ -2,6 +2,27 @@ source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval wake {}
 
+# MAGNITUDES
+# Adds each named current to the record as the magnitude of its column, so that sinks and
+# sources compare alike.
+proc wake::magnitudes {data columns} {
+    if {![dict size $columns]} {
+        error "wake: no currents named"
+    }
+    dict for {name column} $columns {
+        set column [string tolower $column]
+        if {![dict exists $data $column]} {
+            error "wake: the record has no column $column"
+        }
+        set values {}
+        foreach value [dict get $data $column] {
+            lappend values [expr {abs($value)}]
+        }
+        dict set data $name $values
+    }
+    return $data
+}
+
 # FINAL VALUES
 # Trapezoidal mean of each named column over [from, to], as a dict.
 proc wake::window_means {t data names from to} {
