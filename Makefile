@@ -1,4 +1,4 @@
-.PHONY: all build layout flow layout-png system test r3 delay crossed model-records plots plot-tools clean
+.PHONY: all build layout flow layout-png system test ci-time r3 delay crossed model-records plots plot-tools clean
 
 all: system
 
@@ -20,6 +20,10 @@ system: build layout
 
 test: build layout
 	tclsh scripts/test.tcl
+
+# LOG names the saved output of a clean-clone .ci/run, for its wall times.
+ci-time: build layout
+	tclsh scripts/ci_time.tcl $(if $(LOG),--log $(LOG))
 
 r3: build layout
 	tclsh scripts/r3_delay.tcl

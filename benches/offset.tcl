@@ -12,19 +12,33 @@ set vdd $env(SIGNOFF_VDD)
 # left by the nearer-code rule, both at this sample's mismatch.
 # Average-power mode: the mean at which the decision flips, at a ratio of 10. Extinction-ratio
 # mode: the ratio at which it flips, with the mean held at the first flip point.
-set chain [offset::read_file [file join $root benches offset_chain.spice]]
+# Every decision is one transient in a single ngspice pipe, which also reads the integrator's
+# differential output at the strobe as the search estimate. The ratio search starts from the
+# comparator threshold that the mean search found.
+set pipe [offset::open_pipe $folder chain [offset::compose "offset chain" $header $cells \
+    [offset::read_file [file join $root benches offset_chain.spice]]]]
+set estimates {}
 proc chain_decision {mean_ua ratio ermode} {
-    global folder header cells chain vdd
+    global pipe vdd estimates
     lassign [offset::levels $mean_ua $ratio] high low
-    set deck [offset::compose "offset chain, mean $mean_ua uA, ratio $ratio" $header $cells \
-        [string map [list @HIGH@ [format %.6g [expr {$high * 1e-6}]] @LOW@ [format %.6g [expr {$low * 1e-6}]] \
-            @ERMODE@ [expr {$ermode ? $vdd : 0}]] $chain]]
-    return [offset::decision [offset::run_ngspice $folder chain $deck] $vdd]
+    set output [offset::ask $pipe [join [list \
+        "alter vlevelhigh dc=[format %.6g [expr {$high * 1e-6}]]" \
+        "alter vlevellow dc=[format %.6g [expr {$low * 1e-6}]]" \
+        "alter vermode dc=[expr {$ermode ? $vdd : 0}]" \
+        "tran 0.5n 205n" \
+        "meas tran cmp_v FIND v(cmp) AT=200n" \
+        "meas tran intp_v FIND v(intp) AT=180n" \
+        "meas tran intn_v FIND v(intn) AT=180n" \
+        "destroy all"] \n]]
+    set reading [offset::reading $output $vdd]
+    lappend estimates $reading
+    return $reading
 }
 proc decide_mean {mean_ua} {chain_decision $mean_ua 10.0 0}
-set flip [offset::bisect decide_mean 80.0 120.0 10]
+set flip [offset::search decide_mean 80.0 120.0 10]
 proc decide_ratio {ratio} {chain_decision $::flip $ratio 1}
-set ratio_flip [offset::bisect decide_ratio 6.0 16.0 9]
+set ratio_flip [offset::search decide_ratio 6.0 16.0 9 10.0 [offset::threshold $estimates]]
+offset::close_pipe $pipe
 
 # BLOCK CONTRIBUTORS
 set dc [offset::run_ngspice $folder contributors [offset::compose "offset contributors" $header $cells \

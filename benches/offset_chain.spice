@@ -23,11 +23,14 @@ cd D 0 1p
 cdb DB 0 1p
 
 * PHOTODIODE
-* The light follows DATA through a 1 ns lag, between the two levels under test.
+* The light follows DATA through a 1 ns lag, between the two levels under test. The levels are
+* voltage sources read as amperes, so that the testbench can alter them between analyses.
 bdata DATAS 0 V = v(DATA)
 rlag DATAS LIGHT 1k
 clag LIGHT 0 1p
-bpd VDD MON I = @LOW@+(@HIGH@-@LOW@)*v(LIGHT)/{vdd}
+bpd VDD MON I = v(LEVELLOW)+(v(LEVELHIGH)-v(LEVELLOW))*v(LIGHT)/{vdd}
+vlevellow LEVELLOW 0 0
+vlevelhigh LEVELHIGH 0 0
 cpd MON 0 2p
 
 * DETECTION CHAIN
@@ -36,7 +39,7 @@ xtia VDD 0 MON VCM ITIA TOUT tia
 xswap VDD 0 TOUT VCM DATA ERMODE SWP SWN swap
 xintegrator VDD 0 SWP SWN DATA CLK HOLD INTRST IINT INTP INTN integrator
 xcomparator VDD 0 INTP INTN CLK CMP comparator
-vermode ERMODES 0 @ERMODE@
+vermode ERMODES 0 0
 rermode ERMODES ERMODE 1k
 rhold HOLD 0 1k
 ccmp CMP 0 5f
@@ -48,8 +51,7 @@ rclk CLKS CLK 50
 vrst RSTS 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
 rrst RSTS INTRST 50
 
+* The testbench alters the levels and ERMODES and runs each transient through the pipe.
 .control
 set num_threads=1
-tran 0.5n 205n
-meas tran cmp_v FIND v(cmp) AT=200n
 .endc

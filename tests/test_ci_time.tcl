@@ -1,0 +1,78 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts lib ci_time.tcl]
+
+set log [ci_time::read_file [file join $root tests cases ci_log.txt]]
+
+# CPU FROM /usr/bin/time
+test cpu-known {user and system seconds are added} -body {
+    ci_time::cpu_seconds "12.5 3.5\n"
+} -result 16.0
+
+test cpu-after-status {a failed command's status line is skipped} -body {
+    ci_time::cpu_seconds "Command exited with non-zero status 1\n40.25 0.75\n"
+} -result 41.0
+
+test cpu-garbled {a file without two numbers fails} -body {
+    ci_time::cpu_seconds "Command terminated by signal 9\n"
+} -returnCodes error -match glob -result {*no user and system time*}
+
+# CI LOG
+test stages-known {wall time of each configuration and of its stages} -body {
+    ci_time::stages $log
+} -result {{bias_stage {whole configuration} 61} {bias_stage pex 4} {bias_stage lvs 5} {bias_stage drc 12} {duiker_beam {whole configuration} 1505} {duiker_beam spec 1207} {duiker_beam faults 290}}
+
+test stages-missing {a log without the configurations' wall times fails} -body {
+    ci_time::stages "PASS  spec  2 of 2 items passed, 4 s\n"
+} -returnCodes error -match glob -result {*no configuration*}
+
+test times-known {the shell's and its children's user and system time, in that order} -body {
+    lassign [ci_time::shell_times $log] user system
+    list [expr {abs($user - 9030.12) < 1e-6}] [expr {abs($system - 300.05) < 1e-6}]
+} -result {1 1}
+
+test times-missing {a log cut before the times fails} -body {
+    ci_time::shell_times "tests: 1 passed, 0 failed\n"
+} -returnCodes error -match glob -result {*times*}
+
+# CONFIGURATIONS
+test benches-in-order {bench names in the order of the file} -body {
+    ci_time::benches "\[\[bench\]\]\nname = \"burst\"\ndeck = \"b.spice\"\n\n\[\[spec\]\]\nname = \"x\"\n\n\[\[bench\]\]\nname = \"wake\"\n"
+} -result {burst wake}
+
+test benches-unnamed {a bench without a name fails} -body {
+    ci_time::benches "\[\[bench\]\]\ndeck = \"b.spice\"\n"
+} -returnCodes error -match glob -result {*no name*}
+
+test faults-counted {fault entries are counted} -body {
+    ci_time::fault_count "\[\[fault\]\]\nname = \"a\"\n\[\[fault\]\]\nname = \"b\"\n"
+} -result 2
+
+test kind-own {a configuration's own kind} -body {
+    ci_time::kind "kind = \"analog\"\nkit = \"sky130\"\n" signoff
+} -result analog
+
+test kind-included {the kind of the included limits file} -body {
+    cd $root
+    ci_time::kind "include = \"signoff/duiker_beam.limits.toml\"\n" signoff
+} -result models
+
+test kind-missing {a configuration with no kind fails} -body {
+    ci_time::kind "kit = \"sky130\"\n" signoff
+} -returnCodes error -match glob -result {*no kind*}
+
+# RUN FOLDERS
+test runs-counted {one folder a run} -body {
+    set folder [file join [temporaryDirectory] ci_time_runs]
+    foreach run {tt ss_cold ff_hot} {file mkdir [file join $folder spec burst $run]}
+    set count [ci_time::run_count $folder burst]
+    file delete -force $folder
+    set count
+} -result 3
+
+test runs-none {a bench that left no run fails} -body {
+    ci_time::run_count [file join [temporaryDirectory] ci_time_none] burst
+} -returnCodes error -match glob -result {*no runs*}
+
+cleanupTests
