@@ -44,11 +44,27 @@ xlaser VLD OUTL MONL VDD 0 ILD PO vcsel
 vmonl MONL 0 {vdd/2}
 xdump OUTB VLD dump
 
+* STARTING GUESSES
+* As in the dac bench, ngspice's HSPICE mode solves every point of a DC sweep from scratch, and
+* plain Newton converges there only from these guesses. They do not move the solution.
+.nodeset v(MON)={vdd/2} v(xdut.TOUT)={vdd/2+0.4} v(xdut.xtia.tail)={vdd/2-0.55}
+.nodeset v(xdut.xtia.d1)={vdd-0.7} v(xdut.xtia.o1)={vdd-0.8}
+.nodeset v(xdut.IBIAS)=0.78 v(xdut.xbias_stage.XS)=0.43 v(xdut.xbias_stage.XD)=0.37
+.nodeset v(xdut.IMOD)=0.8 v(xdut.xmod_stage.XS)=0.43 v(xdut.xmod_stage.XR)=0.37 v(xdut.xmod_stage.XD)=0.32
+.nodeset v(xdut.xbias_stage.SB)=1.2 v(xdut.xmod_stage.SB)=1.2
+.nodeset v(xdut.xpredriver.NA)=0 v(xdut.xpredriver.NB)={vdd}
+
+* PRECISION
+* As in the dac bench, the tighter tolerance takes each directly solved point to its converged value.
+.option reltol=1e-6
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* A point that no method solves fails the run instead of ending on a transient.
+optran 1 1 1 0 0 0
 
 * BIAS DAC, MODULATION AT CODE 0
 dc vbcode 0 63 1

@@ -47,4 +47,9 @@ test dac-missing-source {no figures when the OUT source is missing} -body {
     list [dict exists $figures bias_fs_ma] [dict exists $figures compliance_pct]
 } -result {0 0}
 
+test dac-no-transient-op {no bias figures when the first sweep has no DC solution} -body {
+    set figures [measure_sink dac_sink_floating]
+    list [dict exists $figures bias_fs_ma] [dict exists $figures bias_carry_lsb]
+} -result {0 0}
+
 cleanupTests

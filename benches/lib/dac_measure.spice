@@ -1,5 +1,8 @@
 .control
 set num_threads=1
+* A point that neither Newton nor gmin or source stepping solves must fail the run, because ngspice
+* would otherwise take the end of a short transient as its operating point.
+optran 1 1 1 0 0 0
 
 * BIAS DAC, ENDS AND MID-SCALE CARRY
 dc vbcode 0 63 63
