@@ -74,7 +74,7 @@ plot for [i=1:3] sweep(i) using 3:($5 == 0 ? $15 : NaN) with points pt 7 ps 0.7 
 unset multiplot
 
 # WAKE
-# The wake bench at each corner: SLEEP falls at 1290 ns with BEN held high, and READY lets the
+# The wake bench at each corner: SLEEP falls at 50 ns with BEN held high, and READY lets the
 # burst through 80 CLK periods later.
 set datafile columnheaders
 set key top left
@@ -85,11 +85,11 @@ set xrange [-0.2:3.5]
 set ylabel "VCASN (V)"
 set yrange [0:2]
 plot for [i=1:3] runs."/wake/".word(corners, i)."/wake.dat" \
-    using (($1 - 1290.1e-9)*1e6):(column("vcasn")) with lines lw 1.5 title word(corners, i)
+    using (($1 - 50.1e-9)*1e6):(column("v(xdut.vcasn)")) with lines lw 1.5 title word(corners, i)
 set xlabel "time from READY rising (ns)"
 set xrange [-5:25]
 set ylabel "laser current (mA)"
 set yrange [-0.5:14]
 plot for [i=1:3] runs."/wake/".word(corners, i)."/wake.dat" \
-    using (($1 - 4460.4e-9)*1e9):(column("v(ild)")) with lines lw 1.5 title word(corners, i)
+    using (($1 - 3220.5e-9)*1e9):(column("v(ild)")) with lines lw 1.5 title word(corners, i)
 unset multiplot

@@ -223,11 +223,14 @@ meets the burst-on limit.
 Two benches hold these rows. The standby bench (benches/standby.spice) runs a 100 MHz burst into
 3 us of standby with BEN held high, takes the current of VDD, VDDIO and the laser supply from the
 transient over its last microsecond, and prints VCASN, both mirror gates and the four cascode
-sources at the end. READY is a stimulus there, as the codes are, because the sequencer adds three
-times the CPU and the logic bench checks that READY falls with SLEEP. The wake bench
-(benches/wake.spice) runs the sequencer through d_cosim: it starts awake with the sequencer in
-reset, which gives each bias current's final value, enters standby for 1 us to discharge VCASN,
-and lowers SLEEP with BEN held high and CLK running, until READY lets the burst through.
+sources at the end. The wake bench (benches/wake.spice) first runs 300 ns awake from the awake
+operating point with READY low, and the mean of each bias current over its last 200 ns is that
+current's final value. Its record then starts in standby from the standby operating point, the
+state after a long standby, and lowers SLEEP with BEN held high and CLK running. READY rises
+half a nanosecond after the 80th rising CLK edge that follows, and lets the burst through. In
+both benches READY and the codes are stimuli, because the logic bench checks the sequencer's
+READY count and levels, and a wake run with the sequencer in d_cosim took five times the CPU
+(doc/notes/ci-time.md, doc/notes/wake-final-values.md).
 
 The sequencer's own leakage is not in the transistor benches, because it runs as RTL there. The
 flow prints it from the kit's ff 100 C, 1.95 V Liberty (flow.leakage_ua).
@@ -345,8 +348,9 @@ gnuplot-nox from Debian, which `make plot-tools` installs.
 | `make crossed` | the crossed-corner runs and the system bench at ss_hot, recorded in doc/runs/crossed.txt |
 | `make layout-png` | the layout pictures in doc/ |
 | `make model-records` | the model bench at each corner, then DAC linearity and windows from the code ends, recorded in doc/runs/model_records.txt |
+| `make ci-time LOG=file` | every bench of every configuration alone through `signoff sim`, timed, with the wall times of the CI run saved in the file, recorded in doc/runs/ci_time.txt |
 | `make plots RUNS=folder` | the datasheet's plots in doc/ from the spec folder of a signoff run (default build/signoff/duiker_beam/spec); `make plot-tools` installs gnuplot-nox first |
-| `bash .ci/run` | what CI runs: installs Tcl and make where missing, builds and runs `make test` with an empty HOME |
+| `bash .ci/run` | what CI runs: installs Tcl and make where missing, builds and runs `make test` with an empty HOME, then prints the CPU time of the run |
 
 `signoff` is the project's sign-off and its last line is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that fails stands on signoff/pending, which `make test`
