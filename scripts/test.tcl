@@ -63,8 +63,8 @@ if {$failed != [llength [lsort -unique $listed]]} {
 
 # SIGNOFF
 # The configurations run side by side, so that no core stands idle while one of them finishes
-# its longest run. Each takes a share of the cores by its number of benches, at least one, and
-# the shares may add up to more than the machine has while the small ones run.
+# its longest run. The one with the most benches takes every core and each other a quarter of
+# them, at least one, so the machine is oversubscribed only while the smaller ones run.
 if {[auto_execok signoff] eq ""} {
     fail "the signoff command is not installed"
 }
@@ -105,7 +105,7 @@ proc collect {config channel} {
 
 set started [clock seconds]
 foreach config $configs {
-    set share [expr {max(1, ($cores * [bench_count $config] + $most - 1) / $most)}]
+    set share [expr {[bench_count $config] == $most ? $cores : max(1, $cores / 4)}]
     set signoff_log($config) ""
     set channel [open "|signoff run $config -j $share 2>@1" r]
     fconfigure $channel -blocking 0 -buffering line
