@@ -364,3 +364,46 @@ not built yet and stand on signoff/pending.
        partly from OUT. It lies in mod_stage, kept as drawn, and stays before the 10% point of
        the edge. No change (doc/notes/edge-reversal.md).
      - burst bench records; no row
+
+CI time
+-------
+
+The plan for CI time was read against the clean-clone runs of 901e84f and 6bc3d48, and every
+bench was then timed alone (``make ci-time``, doc/runs/ci_time.txt). The timing found two faults
+in the benches themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L4
+     - The clean-clone run took 307 to 392 CPU minutes, past the 200 that a 2-core machine
+       finishes inside CI's 120 minutes, and the plan's cuts alone would not have brought it
+       within 200 once the remaining blocks are drawn.
+     - serious
+     - The offset bench finds its flip points from about a third of the decisions in one
+       ngspice pipe, the sequencer ports come from the buf_2 Liberty, the wake record starts in
+       standby with READY as a stimulus, the DC sweeps converge directly, the standby data
+       sources stop, and the configurations run side by side (doc/notes/ci-time.md).
+     - doc/runs/ci_time.txt and the clean-clone CPU and wall time in each closing note
+   * - C1
+     - The wake bench read each bias current's final value over an awake stretch in which VCASN
+       was still rising, so the VCASN replica's final value was 1% low and the wake row read
+       0.09 us short at tt.
+     - minor
+     - The final values come from an awake run of their own, whose currents are flat
+       (doc/notes/wake-final-values.md).
+     - wake bench at every corner and crossed corner (wake_us)
+   * - C2
+     - Every point of the whole-circuit DC sweeps fell back to gmin stepping, and a point that
+       gmin and source stepping could not solve would have become a transient operating point
+       without an error.
+     - minor
+     - Nodesets on the nodes where Newton wanders from zero, and optran with the transient
+       operating point off, so such a point fails the run.
+     - dac and model benches; the dac measure's test on a sink with no DC solution

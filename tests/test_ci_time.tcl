@@ -45,9 +45,66 @@ test benches-unnamed {a bench without a name fails} -body {
     ci_time::benches "\[\[bench\]\]\ndeck = \"b.spice\"\n"
 } -returnCodes error -match glob -result {*no name*}
 
-test faults-counted {fault entries are counted} -body {
-    ci_time::fault_count "\[\[fault\]\]\nname = \"a\"\n\[\[fault\]\]\nname = \"b\"\n"
-} -result 2
+set config_text {
+[[corner]]
+name = "tt"
+[[corner]]
+name = "ss_cold"
+[[corner]]
+name = "ff_hot"
+
+[[spec]]
+name = "lock_mean"
+figure = "system.mon_error_pct"
+at = {code_offset = [-8, 8]}
+
+[[spec]]
+name = "burst_on_20mhz"
+figure = "burst.t_on_ns"
+at = {rate_mhz = 20, vcm = 1.2}
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+corners = ["tt"]
+
+[[fault]]
+name = "a"
+patch = "a.patch"
+fails = "spec:logic_bench"
+
+[[fault]]
+name = "b"
+fails = "lvs"
+}
+
+test faults-targets {each fault's target in order} -body {
+    ci_time::fault_targets $config_text
+} -result {spec:logic_bench lvs}
+
+test faults-no-target {a fault without fails fails} -body {
+    ci_time::fault_targets "\[\[fault\]\]\nname = \"a\"\n"
+} -returnCodes error -match glob -result {*no fails*}
+
+test corners-counted {corners of the configuration} -body {
+    ci_time::corner_count $config_text
+} -result 3
+
+test row-runs-lists {a list in at multiplies the corners} -body {
+    ci_time::row_runs $config_text lock_mean 3
+} -result {system 6}
+
+test row-runs-scalars {scalars in at add no runs} -body {
+    ci_time::row_runs $config_text burst_on_20mhz 3
+} -result {burst 3}
+
+test row-runs-corners {a row's own corners replace the configuration's} -body {
+    ci_time::row_runs $config_text logic_bench 3
+} -result {logic 1}
+
+test row-runs-missing {an unknown row fails} -body {
+    ci_time::row_runs $config_text no_such_row 3
+} -returnCodes error -match glob -result {*no row no_such_row*}
 
 test kind-own {a configuration's own kind} -body {
     ci_time::kind "kind = \"analog\"\nkit = \"sky130\"\n" signoff

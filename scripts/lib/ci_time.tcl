@@ -16,16 +16,22 @@ proc ci_time::kind {text folder} {
     if {[regexp -line {^kind\s*=\s*"(\w+)"} $text -> kind]} {
         return $kind
     }
-    if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
-        set path [file join [file dirname $folder] $included]
-        if {![file readable $path]} {
-            set path [file join $folder [file tail $included]]
-        }
-        if {[regexp -line {^kind\s*=\s*"(\w+)"} [read_file $path] -> kind]} {
-            return $kind
-        }
+    if {[regexp -line {^kind\s*=\s*"(\w+)"} [included $text $folder] -> kind]} {
+        return $kind
     }
     error "ci_time: the configuration names no kind"
+}
+
+# The text of the file that a configuration includes, or nothing.
+proc ci_time::included {text folder} {
+    if {![regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
+        return ""
+    }
+    set path [file join [file dirname $folder] $included]
+    if {![file readable $path]} {
+        set path [file join $folder [file tail $included]]
+    }
+    return [read_file $path]
 }
 
 proc ci_time::benches {text} {
@@ -40,8 +46,60 @@ proc ci_time::benches {text} {
     return $names
 }
 
-proc ci_time::fault_count {text} {
-    return [regexp -all -line {^\[\[fault\]\]\s*$} $text]
+# The value of each fault's fails key, in the order of the file.
+proc ci_time::fault_targets {text} {
+    set targets {}
+    foreach block [split_blocks $text fault] {
+        if {![regexp -line {^fails\s*=\s*"([^"]+)"} $block -> target]} {
+            error "ci_time: a fault has no fails key"
+        }
+        lappend targets $target
+    }
+    return $targets
+}
+
+# The bench of a row and the number of runs it takes: its corners (every corner of the
+# configuration unless it names some) times the values of each list in its at key.
+proc ci_time::row_runs {text row corner_count} {
+    foreach block [split_blocks $text spec] {
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> name] || $name ne $row} continue
+        if {![regexp -line {^figure\s*=\s*"(\w+)\.\w+"} $block -> bench]} {
+            error "ci_time: row $row has no bench figure"
+        }
+        set runs $corner_count
+        if {[regexp -line {^corners\s*=\s*\[([^\]]*)\]} $block -> corners]} {
+            set runs [llength [regexp -all -inline {"[^"]+"} $corners]]
+        }
+        if {[regexp -line {^at\s*=\s*\{(.*)\}} $block -> points]} {
+            foreach {-> values} [regexp -all -inline {\[([^\]]*)\]} $points] {
+                set runs [expr {$runs * [llength [split $values ,]]}]
+            }
+        }
+        return [list $bench $runs]
+    }
+    error "ci_time: no row $row"
+}
+
+proc ci_time::corner_count {text} {
+    return [regexp -all -line {^\[\[corner\]\]\s*$} $text]
+}
+
+# The text of every block of a kind, from its header to the next header of any kind.
+proc ci_time::split_blocks {text kind} {
+    set blocks {}
+    set lines [split $text \n]
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^\[\[?(\w+)\]\]?\s*$} $line -> header]} {
+            if {$inside} {lappend blocks $current}
+            set inside [expr {$header eq $kind}]
+            set current ""
+            continue
+        }
+        if {$inside} {append current $line \n}
+    }
+    if {$inside} {lappend blocks $current}
+    return $blocks
 }
 
 # MEASURES
