@@ -124,9 +124,11 @@ while {[dict size $results] < [llength $jobs]} {
     }
     vwait running
 }
-set channel [open [file join $work commit.txt] w]
-puts $channel "$commit$dirty"
-close $channel
+if {$measured} {
+    set channel [open [file join $work commit.txt] w]
+    puts $channel "$commit$dirty, with $job_cores simulation(s) at a time in each job"
+    close $channel
+}
 
 # TABLE
 # Seconds and runs of one job in a measured folder.
