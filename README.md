@@ -30,7 +30,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit 6bc3d48, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit a6d82b3, which ran
 `signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
 output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
 layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
@@ -44,9 +44,9 @@ rows come from the real-number model with block parameters simulated at the same
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
 | Fall, 80 to 20% (ns) | 0.21 | 0.20 | 0.22 | at most 1.5 |
 | Supply current, VDD and VDDIO, 100 MHz (mA) | 1.75 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.17 / 0.18 | -0.13 / -0.19 | -0.56 / -0.56 | within 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.07 / -0.07 | -0.54 / -0.53 | within 5 |
 | Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
-| Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.12 | within 5 |
+| Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.13 | within 5 |
 | Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.70 | -0.13 / -0.13 | 0.09 / -0.35 | within 1 (project row) |
 | Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.023 | 0.033 | 0.031 | at most 0.5 |
 | Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.35 | 0.35 | 0.37 | at most 1.5 (stretch 1) |
@@ -66,13 +66,13 @@ Standby, wake and the data rates are project rows:
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Standby current, VDD, VDDIO and laser supply, IREF excluded (uA) | 0.073 | 0.048 | 7.10 | at most 20 |
-| Wake, SLEEP falling to all bias currents within 2% (us) | 1.39 | 1.64 | 1.18 | at most 5 |
-| Largest laser current during the wake, BEN held high, against the high level (%) | 101.1 | 100.4 | 100.4 | at most 110 |
-| Burst-on from READY after the wake (ns) | 1.20 | 1.40 | 1.09 | at most 4 |
-| Burst-on at 20 / 200 MHz (ns) | 1.44 / 1.40 | 1.61 / 1.53 | 1.31 / 1.28 | at most 4 |
+| Wake, SLEEP falling to all bias currents within 2% (us) | 1.48 | 1.71 | 1.28 | at most 5 |
+| Largest laser current during the wake, BEN held high, against the high level (%) | 100.5 | 101.8 | 100.4 | at most 110 |
+| Burst-on from READY after the wake (ns) | 1.21 | 1.42 | 1.05 | at most 4 |
+| Burst-on at 20 / 200 MHz (ns) | 1.44 / 1.40 | 1.60 / 1.53 | 1.31 / 1.27 | at most 4 |
 | Rise at 20 / 200 MHz (ns) | 0.15 / 0.14 | 0.13 / 0.12 | 0.16 / 0.15 | at most 1.5 |
 | Fall at 20 / 200 MHz (ns) | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | at most 1.5 |
-| High pulse width less the half period, 20 / 200 MHz (ns) | -0.055 / -0.040 | -0.066 / -0.062 | -0.041 / -0.021 | within 0.1 |
+| High pulse width less the half period, 20 / 200 MHz (ns) | -0.053 / -0.040 | -0.065 / -0.069 | -0.042 / -0.021 | within 0.1 |
 
 The 20 MHz rows take the data source at 400 mV peak-to-peak differential on the pins and 1.2 V of
 common mode, and the 200 MHz rows 400 mV at 0.8 V. The source swing that gives 400 mV at tt gives
@@ -98,7 +98,7 @@ The layout fault of signoff/bias_stage.toml fails its LVS.
 
 The burst bench holds the modulation code at 40, which gave 7.91, 7.77 and 7.98 mA of modulation
 at tt, ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The largest reversal on an
-edge of the 100 MHz burst (edge_reversal_ma, doc/notes/edge-reversal.md) was 0.018, 0.004 and
+edge of the 100 MHz burst (edge_reversal_ma, doc/notes/edge-reversal.md) was 0.013, 0.004 and
 0.011 mA. The data-to-light delay is in the datasheet, from `make delay` (doc/runs/delay.txt).
 The R3 delay run (`make r3` on commit 59a7b54) moved the extinction ratio by 0.001 dB for 1 ns more
 delay in mon_ref's DATA path (doc/runs/r3_delay.txt). It has not been run again since mon_ref's
@@ -154,7 +154,8 @@ against their extractions:
 | Fall | 0.20 | 0.22 | 0.17 | 0.20 | 0.31 | 0.34 |
 
 The Sch columns come from `signoff sim signoff/duiker_beam.toml burst --schematic` at commit
-1b5cb9d, whose circuits equal those of f78daf3, and the Lay columns from the CI run above.
+1b5cb9d, whose circuits equal those of f78daf3, and the Lay columns from the clean-clone CI run
+of f78daf3. The predriver has changed since, so they compare the two netlists at that commit only.
 
 ## Signals
 
@@ -356,6 +357,18 @@ gnuplot-nox from Debian, which `make plot-tools` installs.
 off. SIGNOFF OPEN means that everything that fails stands on signoff/pending, which `make test`
 prints at the end, with the reason for each row.
 
+### CI time
+
+CI runs on the submitting machine, which may have only 2 cores, and stops at 120 minutes, so a
+run must stay within 200 CPU minutes. `make test` runs the four configurations side by side: the
+one with the most benches takes every core and each other a quarter of them, so the cores stay
+busy while the largest one finishes its longest runs. The clean-clone run of a6d82b3 took
+19 min 45 s of wall time on 8 cores and 131.8 CPU minutes (130.1 user, 1.7 system), against 61
+minutes and 307 CPU minutes for 901e84f. doc/runs/ci_time.txt, from `make ci-time`, holds the CPU of
+every bench over its corners and samples beside the same measurement of 901e84f, and the wall
+time of each configuration and stage of that run. A new bench or drawn block is planned against
+it (doc/notes/ci-time.md).
+
 ## Files
 
 | View | Files |
@@ -368,7 +381,8 @@ prints at the end, with the reason for each row.
 | Datasheet and its plots | doc/datasheet.md, scripts/plots.gp, scripts/plots.tcl |
 | Laser and photodiode bench model | benches/vcsel.spice |
 | Testbenches | benches/burst.spice, system.spice, tia.spice, startup.spice, standby.spice, wake.spice, dac.spice, offset.tcl, mod_compliance.spice, bias_compliance.spice |
-| Measurement code and its tests | benches/lib/, tests/test_*.tcl, tests/cases/ |
+| Measurement code and its tests | benches/lib/, scripts/lib/, tests/test_*.tcl, tests/cases/ |
+| CI time | scripts/ci_time.tcl, doc/runs/ci_time.txt |
 | Planted faults | tests/faults/ |
 | Sign-off | signoff/duiker_beam.toml (the IP, kind models), signoff/duiker_beam.limits.toml (locked copy), signoff/duiker_beam_crossed.toml, signoff/mod_stage.toml and signoff/bias_stage.toml (the drawn blocks, kind analog), signoff/pending |
 | Design notes and run records | doc/design_review.rst, doc/notes/, doc/runs/ |

@@ -95,7 +95,7 @@ Minimum and maximum are taken over three corners, and typical is tt:
 The source column says where each figure comes from. Ext is the whole circuit with the two
 output stages simulated from their extracted layouts and the other blocks from their schematics,
 Sch is the schematic alone, and Model is the real-number model with block parameters of the same
-corner. Every figure comes from `bash .ci/run` on a clean clone of commit 6bc3d48 unless its row
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit a6d82b3 unless its row
 names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -115,13 +115,13 @@ names another run.
 | Burst-off | BEN falling to below 20 uA | 0.87 | 0.94 | 1.14 | ns | Ext, burst bench |
 | Rise time | 20 to 80% | 0.12 | 0.14 | 0.15 | ns | Ext, burst bench |
 | Fall time | 80 to 20% | 0.20 | 0.21 | 0.22 | ns | Ext, burst bench |
-| High pulse width | 5 ns nominal | 4.93 | 4.96 | 4.98 | ns | Ext, burst bench |
-| Largest reversal on an edge | settled cycles | | 0.018 | 0.018 | mA | Ext, burst bench |
+| High pulse width | 5 ns nominal | 4.92 | 4.95 | 4.97 | ns | Ext, burst bench |
+| Largest reversal on an edge | settled cycles | | 0.013 | 0.013 | mA | Ext, burst bench |
 | **Data rates** | 400 mV peak-to-peak differential on the pins at tt; 1.2 V common mode at 20 MHz, 0.8 V at 200 MHz | | | | | |
-| Burst-on | 20 / 200 MHz | 1.31 / 1.28 | 1.44 / 1.40 | 1.61 / 1.53 | ns | Ext, burst bench |
+| Burst-on | 20 / 200 MHz | 1.31 / 1.27 | 1.44 / 1.40 | 1.60 / 1.53 | ns | Ext, burst bench |
 | Rise time | 20 / 200 MHz | 0.13 / 0.12 | 0.15 / 0.14 | 0.16 / 0.15 | ns | Ext, burst bench |
 | Fall time | 20 / 200 MHz | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | ns | Ext, burst bench |
-| High pulse width less the half period | 20 / 200 MHz | -0.066 / -0.062 | -0.055 / -0.040 | -0.041 / -0.021 | ns | Ext, burst bench |
+| High pulse width less the half period | 20 / 200 MHz | -0.065 / -0.069 | -0.053 / -0.040 | -0.042 / -0.021 | ns | Ext, burst bench |
 | Data-to-light delay | 100 MHz, mean of both edges, see the table below | 0.69 | 0.75 | 0.87 | ns | Ext, make delay |
 | **Supply** | | | | | | |
 | Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
@@ -129,15 +129,15 @@ names another run.
 | Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
 | Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.01 | uA | flow |
 | **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
-| Wake time | every bias current within 2% of its final value | 1.18 | 1.39 | 1.64 | us | Ext, wake bench |
-| READY | after SLEEP falls, 80 rising CLK edges | | 3.17 | | us | Ext, wake bench |
+| Wake time | every bias current within 2% of its final value | 1.28 | 1.48 | 1.71 | us | Ext, wake bench |
+| READY | after SLEEP falls, on the 80th rising CLK edge at 25 MHz | 3.16 | | 3.24 | us | Logic bench |
 | Laser current before READY | | | 0 | 0 | mA | Ext, wake bench |
-| Largest laser current during the wake | against the settled high level | 100.4 | 101.1 | 101.1 | % | Ext, wake bench |
-| Burst-on from READY | first high half-period | 1.09 | 1.20 | 1.40 | ns | Ext, wake bench |
+| Largest laser current during the wake | against the settled high level | 100.4 | 100.5 | 101.8 | % | Ext, wake bench |
+| Burst-on from READY | first high half-period | 1.05 | 1.21 | 1.42 | ns | Ext, wake bench |
 | **Calibration** | | | | | | |
-| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.56 | 0.17 / 0.18 | 0.18 | % | Ext, system bench |
+| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.54 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
 | Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
-| Burst power after a window, against 4 mW | from codes 8 LSB high | -1.12 | -0.49 | -0.49 | % | Ext, system bench |
+| Burst power after a window, against 4 mW | from codes 8 LSB high | -1.13 | -0.49 | -0.49 | % | Ext, system bench |
 | Extinction ratio of the 100 MHz burst less 10 dB | after a window from codes 8 LSB high and low | -0.70 | -0.22 / -0.70 | 0.09 | dB | Ext, system bench |
 | Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.84 | | 1.77 | % | Ext, offset bench |
 | Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.22 | | 0.15 | dB | Ext, offset bench |

@@ -22,7 +22,13 @@ last 200 ns and at its end, against 339.99 uA at the end of the wake record. The
 starts in standby from its operating point, the state after a long standby, and READY is a
 stimulus 80 CLK periods after SLEEP falls.
 
-The wake row rose from 1.39 to 1.48 us at tt, 1.64 to 1.71 us at ss_cold and 1.18 to 1.28 us at
-ff_hot (`signoff sim signoff/duiker_beam.toml wake` on commit b53e26e), against 5 us.
+In the clean-clone CI run of a6d82b3 the wake row rose from 1.39 to 1.48 us at tt, 1.64 to 1.71 us
+at ss_cold and 1.18 to 1.28 us at ff_hot, and by 0.02 to 0.12 us at the crossed corners, the
+longest 1.72 us at ff_hot_lowv, against 5 us (the earlier figures from `make ci-time` on 901e84f).
 The same deck with the old stimulus (300 ns awake, 1 us of standby, then the wake) gave 1.479 us
 at tt, so the start in standby itself moves the row by less than 2 ns.
+
+READY now rises 0.45 ns after the 80th CLK edge through the sequencer port's 3.3 kohm, where the
+co-simulated sequencer's READY crossed half VDD 0.53 ns after it. Burst-on from READY moved by
+-0.04 to +0.03 ns and the largest laser current during the wake by -1.2 to +1.4 points of the
+high level, against limits of 4 ns and 110%.
