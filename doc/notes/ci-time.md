@@ -1,0 +1,80 @@
+# CI time
+
+## Failure
+The clean-clone `.ci/run` of 901e84f took 307 CPU minutes on a quiet machine and 61 minutes of
+wall time on 8 cores. CI runs on the submitting machine, which may have only 2 cores, and stops
+at 120 minutes, so a run must stay within 200 CPU minutes, and within 160 before the remaining
+blocks are drawn.
+
+## Where the time went
+`make ci-time` on 901e84f (doc/runs/ci_time.txt, before columns, 304.6 CPU minutes in all) gave
+these benches the most CPU, faults included:
+
+| Bench | Runs | CPU (min) | Cause |
+|---|---|---|---|
+| offset | 30 | 79.0 | 23 chain transients a sample for two bisections, each a fresh ngspice that loads the deck again |
+| system | 6 | 63.9 | the sequencer's 37 port buffers, each a buf_2 of six kit transistors, which nearly doubled the CPU of every time point |
+| wake | 3 + 4 crossed | 81.6 | 4.8 us of the whole circuit with the sequencer and its buffers, of which 1.3 us ahead of the wake |
+| model | 3 + 3 fault | 21.4 | every point of the two 64-code DC sweeps fell back to gmin stepping, about 540 iterations a point |
+| dac | 33 + 4 crossed + 3 fault | 10.6 | the same at each of its 10 DC points |
+| standby | 3 + 4 crossed + 3 fault | 18.0 | the 100 MHz data source kept placing edge breakpoints through 3 us of standby |
+| burst | 9 + 4 crossed | 14.0 | a 0.2 ns ceiling on the time step between edges |
+
+The configurations also ran one after another, so the cores idled while one configuration
+finished its longest runs.
+
+## Fixes
+- Offset bench. Each flip point is now found on the bisection's own grid from about four
+  decisions instead of twelve and eleven. The integrator's differential output at the strobe
+  places each point by a secant, and only the bracket of decisions sets the result, so it is
+  the bisection's result exactly. All decisions of a sample run in one ngspice in pipe mode,
+  which alters the light levels between transients. The chain's devices and their order are
+  unchanged, so every sample keeps its mismatch draw, and the figures of samples 1 to 7 came out
+  equal to the digit.
+- System bench. Each sequencer port is modeled from the typical Liberty of
+  sky130_fd_sc_hd__buf_2 (1.7 fF on an input, the bridge's 100 ps edge through 3.3 kohm on an
+  output) instead of its transistors. A run at tt fell from 693 to 322 s of CPU with the same
+  code at every load. lock_mean moved from 0.179 and 0.173% to 0.213 and 0.203% (tt, codes 8 LSB
+  below and above), within the 0.03% that two CI runs of one commit differ by.
+- Wake bench. The record starts in standby and READY is a stimulus (doc/notes/wake-final-values.md).
+- DC benches. ngspice in its HSPICE mode solves every point of a DC sweep from zero, and plain
+  Newton did not converge from zero on the TIA loop (an iterate with TOUT above VDD turns the
+  swap's PMOS switch onto VCM and closes a positive loop), on the replica stacks above the
+  output-stage mirror diodes, on the leakage-held off sides of the steering and on the
+  predriver's latch. Nodesets on those nodes let every point converge directly in 36 to 66
+  iterations, reltol = 1e-6 takes each point to its converged value, and a point that no method
+  solves now fails instead of ending on a transient operating point. Every figure is unchanged
+  to the last printed digit, except the leakage at code 0 (6 nA), which moves by 3e-6 of itself.
+  At ff_cold the DC points still need gmin stepping, because a lone inverter with its input high
+  does not converge from zero on the ff models below about -20 C.
+- Standby bench. The data sources stop after their last period instead of being gated, so no
+  breakpoint holds the step short in standby. A run at tt fell from 154 to 86 s, with the same
+  standby current.
+- Burst bench. The time step may reach 0.5 ns between edges, as in the system bench. Every burst
+  figure at tt moved by at most 0.002 ns and 0.003 mA, and a run fell by 30%.
+- scripts/test.tcl runs the configurations side by side, each with a share of the cores by its
+  number of benches, so that the small ones fill the cores that the large one leaves idle near
+  its end.
+
+## Result
+The clean-clone `.ci/run` of a6d82b3 ended SIGNOFF PASS on all four configurations in 19 min 45 s
+of wall time on 8 cores and 131.8 CPU minutes, against 61 minutes and 307 CPU minutes for
+901e84f. `make ci-time` on d2feff4, whose benches equal those of a6d82b3, gave 137.7 CPU minutes
+bench by bench against 304.6 for 901e84f measured the same way (doc/runs/ci_time.txt):
+
+| Bench | CPU before (min) | CPU after (min) |
+|---|---|---|
+| offset | 79.0 | 28.8 |
+| system | 63.9 | 35.9 |
+| wake, crossed included | 81.6 | 19.2 |
+| model, fault included | 21.4 | 7.0 |
+| dac, crossed and fault included | 10.6 | 3.9 |
+| standby, crossed and fault included | 18.0 | 12.9 |
+| burst, crossed included | 14.0 | 13.8 |
+
+Both measurements ran four jobs of two simulations side by side on 8 cores. A bench's CPU under
+that load is a third or more above its CPU on a quiet machine (the model bench took 158 s at
+three corners with less load beside it, and 209 s here), so the figures compare with each other
+and not with a single quiet run. The burst bench's cut does not show at this load; alone at
+tt its three runs fell from 239 to 167 s. The 62 CPU minutes left below 200 are for the blocks
+still to be drawn.
