@@ -33,9 +33,12 @@ finished its longest runs.
   equal to the digit.
 - System bench. Each sequencer port is modeled from the typical Liberty of
   sky130_fd_sc_hd__buf_2 (1.7 fF on an input, the bridge's 100 ps edge through 3.3 kohm on an
-  output) instead of its transistors. A run at tt fell from 693 to 322 s of CPU with the same
-  code at every load. lock_mean moved from 0.179 and 0.173% to 0.213 and 0.203% (tt, codes 8 LSB
-  below and above), within the 0.03% that two CI runs of one commit differ by.
+  output) instead of its transistors. A run at tt fell from 693 to 322 s of CPU. Every load of
+  every window kept its codes at all three corners, and the extinction-ratio and burst figures
+  moved by at most 0.015, but lock_mean, which reads the calibration light that the ports'
+  edges shape, moved by +0.03 to +0.09% (tt 0.180 and 0.173% to 0.213 and 0.203%, ss_cold
+  -0.153 and -0.149% to -0.065 and -0.066%, ff_hot -0.566 and -0.575% to -0.528 and -0.537%,
+  `make ci-time` on 901e84f against the CI run of a6d82b3), against a limit of 5%.
 - Wake bench. The record starts in standby and READY is a stimulus (doc/notes/wake-final-values.md).
 - DC benches. ngspice in its HSPICE mode solves every point of a DC sweep from zero, and plain
   Newton did not converge from zero on the TIA loop (an iterate with TOUT above VDD turns the
@@ -59,7 +62,9 @@ finished its longest runs.
 ## Result
 The clean-clone `.ci/run` of a6d82b3 ended SIGNOFF PASS on all four configurations in 19 min 45 s
 of wall time on 8 cores and 131.8 CPU minutes, against 61 minutes and 307 CPU minutes for
-901e84f. `make ci-time` on d2feff4, whose benches equal those of a6d82b3, gave 137.7 CPU minutes
+901e84f. A second clean-clone run, of 4095141 with the same benches, took 22 min 3 s and 142.8
+CPU minutes, and its figures differed from the first by at most 0.008% on lock_mean and function
+and 0.0004 us or ns on the other rows, as the system bench is not exact from run to run. `make ci-time` on d2feff4, whose benches equal those of a6d82b3, gave 137.7 CPU minutes
 bench by bench against 304.6 for 901e84f measured the same way (doc/runs/ci_time.txt):
 
 | Bench | CPU before (min) | CPU after (min) |
