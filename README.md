@@ -337,7 +337,8 @@ GDS and logs stay in build/flow/.
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with d_cosim, Icarus Verilog 13, Magic, KLayout, OpenROAD with Yosys and the stock flow under
 `$FLOW_HOME`, tclsh with tcltest, make, and the sky130A PDK under `$PDK_ROOT`. The plots need
-gnuplot-nox from Debian, which `make plot-tools` installs.
+gnuplot-nox from Debian, which `make plot-tools` installs, and `make ci-time` needs /usr/bin/time
+from Debian's time package.
 
 | Command | What it does |
 |---|---|
