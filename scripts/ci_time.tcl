@@ -54,7 +54,8 @@ foreach config [lsort [glob -nocomplain [file join signoff *.toml]]] {
     if {[string match *.limits.toml $config]} continue
     set text [ci_time::read_file $config]
     set name [file rootname [file tail $config]]
-    set kind [ci_time::kind $text [file dirname $config]]
+    set texts($name) "$text\n[ci_time::included $text [file dirname $config]]"
+    set kind [ci_time::kind $texts($name)]
     foreach bench [ci_time::benches $text] {
         lappend jobs [list $name $bench sim [list signoff sim $config $bench -j $job_cores]]
     }
@@ -62,7 +63,6 @@ foreach config [lsort [glob -nocomplain [file join signoff *.toml]]] {
         lappend jobs [list $name "drc, lvs, pex" run [list signoff run $config --only drc,lvs,pex -j $job_cores]]
     }
     set faults($name) [ci_time::fault_targets $text]
-    set texts($name) "$text\n[ci_time::included $text [file dirname $config]]"
 }
 if {![llength $jobs]} {
     fail "no configuration in $project/signoff"

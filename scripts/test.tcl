@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root scripts lib ci_time.tcl]
 
 proc print_pending {} {
     set channel [open [file join signoff pending] r]
@@ -79,10 +80,7 @@ if {![llength $configs]} {
     fail "no configuration in signoff/"
 }
 proc bench_count {config} {
-    set channel [open $config r]
-    set count [regexp -all -line {^\[\[bench\]\]} [read $channel]]
-    close $channel
-    return [expr {max(1, $count)}]
+    return [expr {max(1, [llength [ci_time::benches [ci_time::read_file $config]]])}]
 }
 set most 1
 foreach config $configs {

@@ -107,16 +107,17 @@ test row-runs-missing {an unknown row fails} -body {
 } -returnCodes error -match glob -result {*no row no_such_row*}
 
 test kind-own {a configuration's own kind} -body {
-    ci_time::kind "kind = \"analog\"\nkit = \"sky130\"\n" signoff
+    ci_time::kind "kind = \"analog\"\nkit = \"sky130\"\n"
 } -result analog
 
 test kind-included {the kind of the included limits file} -body {
     cd $root
-    ci_time::kind "include = \"signoff/duiker_beam.limits.toml\"\n" signoff
+    set text "include = \"signoff/duiker_beam.limits.toml\"\n"
+    ci_time::kind "$text\n[ci_time::included $text signoff]"
 } -result models
 
 test kind-missing {a configuration with no kind fails} -body {
-    ci_time::kind "kit = \"sky130\"\n" signoff
+    ci_time::kind "kit = \"sky130\"\n"
 } -returnCodes error -match glob -result {*no kind*}
 
 # RUN FOLDERS

@@ -11,12 +11,9 @@ proc ci_time::read_file {path} {
 }
 
 # CONFIGURATIONS
-# The kind comes from the configuration or from the file it includes.
-proc ci_time::kind {text folder} {
+# The kind, from the text of a configuration followed by that of the file it includes.
+proc ci_time::kind {text} {
     if {[regexp -line {^kind\s*=\s*"(\w+)"} $text -> kind]} {
-        return $kind
-    }
-    if {[regexp -line {^kind\s*=\s*"(\w+)"} [included $text $folder] -> kind]} {
         return $kind
     }
     error "ci_time: the configuration names no kind"
@@ -36,7 +33,7 @@ proc ci_time::included {text folder} {
 
 proc ci_time::benches {text} {
     set names {}
-    foreach block [lrange [regexp -all -inline -indices -line {^\[\[bench\]\]\s*$} $text] 0 end] {
+    foreach block [regexp -all -inline -indices -line {^\[\[bench\]\]\s*$} $text] {
         set rest [string range $text [lindex $block 1] end]
         if {![regexp -line {^name\s*=\s*"([^"]+)"} $rest -> name]} {
             error "ci_time: a bench has no name"
