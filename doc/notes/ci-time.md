@@ -33,8 +33,9 @@ finished its longest runs.
   equal to the digit.
 - System bench. Each sequencer port is modeled from the typical Liberty of
   sky130_fd_sc_hd__buf_2 (1.7 fF on an input, the bridge's 100 ps edge through 3.3 kohm on an
-  output) instead of its transistors. A run at tt fell from 693 to 322 s of CPU. Every load of
-  every window kept its codes at all three corners, and the extinction-ratio and burst figures
+  output) instead of its transistors. A run at tt fell from 693 to 322 s of CPU (`signoff sim`
+  under /usr/bin/time on 901e84f and on the circuits of b53e26e). Every load of every window
+  kept its codes at all three corners, and the extinction-ratio and burst figures
   moved by at most 0.015, but lock_mean, which reads the calibration light that the ports'
   edges shape, moved by +0.03 to +0.09% (tt 0.180 and 0.173% to 0.213 and 0.203%, ss_cold
   -0.153 and -0.149% to -0.065 and -0.066%, ff_hot -0.566 and -0.575% to -0.528 and -0.537%,
@@ -51,13 +52,15 @@ finished its longest runs.
   At ff_cold the DC points still need gmin stepping, because a lone inverter with its input high
   does not converge from zero on the ff models below about -20 C.
 - Standby bench. The data sources stop after their last period instead of being gated, so no
-  breakpoint holds the step short in standby. A run at tt fell from 154 to 86 s, with the same
-  standby current.
-- Burst bench. The time step may reach 0.5 ns between edges, as in the system bench. Every burst
-  figure at tt moved by at most 0.002 ns and 0.003 mA, and a run fell by 30%.
-- scripts/test.tcl runs the configurations side by side, each with a share of the cores by its
-  number of benches, so that the small ones fill the cores that the large one leaves idle near
-  its end.
+  breakpoint holds the step short in standby. A run at tt fell from 154 to 86 s (the same two
+  trees), with the same standby current.
+- Burst bench. The time step may reach 0.5 ns between edges, as in the system bench. Against
+  `make ci-time` on 901e84f, the CI run of a6d82b3 moved burst-on by at most 0.003 ns, the width
+  error by at most 0.007 ns (ss_cold, 200 MHz), the modulation current by at most 0.007 mA and
+  the edge reversal by at most 0.006 mA.
+- scripts/test.tcl runs the configurations side by side. The one with the most benches takes
+  every core and each other a quarter of them, so the small ones fill the cores that the large
+  one leaves idle near its end.
 
 ## Result
 The clean-clone `.ci/run` of a6d82b3 ended SIGNOFF PASS on all four configurations in 19 min 45 s
@@ -79,7 +82,7 @@ bench by bench against 304.6 for 901e84f measured the same way (doc/runs/ci_time
 
 Both measurements ran four jobs of two simulations side by side on 8 cores. A bench's CPU under
 that load is a third or more above its CPU on a quiet machine (the model bench took 158 s at
-three corners with less load beside it, and 209 s here), so the figures compare with each other
+three corners on d2feff4 with less load beside it, and 209 s here), so the figures compare with each other
 and not with a single quiet run. The burst bench's cut does not show at this load; alone at
-tt its three runs fell from 239 to 167 s. The 62 CPU minutes left below 200 are for the blocks
+tt its three runs fell from 239 to 167 s (the same two trees). The 62 CPU minutes left below 200 are for the blocks
 still to be drawn.
