@@ -67,7 +67,8 @@ The clean-clone `.ci/run` of a6d82b3 ended SIGNOFF PASS on all four configuratio
 of wall time on 8 cores and 131.8 CPU minutes, against 61 minutes and 307 CPU minutes for
 901e84f. A second clean-clone run, of 4095141 with the same benches, took 22 min 3 s and 142.8
 CPU minutes, and its figures differed from the first by at most 0.008% on lock_mean and function
-and 0.0004 us or ns on the other rows, as the system bench is not exact from run to run. `make ci-time` on d2feff4, whose benches equal those of a6d82b3, gave 137.7 CPU minutes
+and 0.0004 us or ns on the other rows, as the system bench is not exact from run to run.
+`make ci-time` on d2feff4, whose benches equal those of a6d82b3, gave 137.7 CPU minutes
 bench by bench against 304.6 for 901e84f measured the same way (doc/runs/ci_time.txt):
 
 | Bench | CPU before (min) | CPU after (min) |
