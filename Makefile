@@ -1,4 +1,4 @@
-.PHONY: all build layout flow layout-png system test ci-time r3 delay crossed model-records plots plot-tools clean
+.PHONY: all build layout flow layout-png system test ci-time r3 delay crossed model-records acquire plots plot-tools clean
 
 all: system
 
@@ -36,6 +36,10 @@ crossed: build layout
 
 model-records: build layout
 	tclsh scripts/model_records.tcl
+
+# About half an hour at tt on three cores, so CI does not run it.
+acquire: build layout
+	tclsh scripts/acquire.tcl
 
 # gnuplot-nox is not part of the machine image, so this step installs it from Debian.
 plot-tools:

@@ -1,10 +1,10 @@
-.subckt lock_codes VDD VSS B0 B1 B2 B3 B4 B5 M0 M1 M2 M3 M4 M5 bias_offset=0 mod_offset=0 mod_fixed=-1 aging=0
+.subckt lock_codes VDD VSS B0 B1 B2 B3 B4 B5 M0 M1 M2 M3 M4 M5 bias_offset=0 mod_offset=0 bias_fixed=-1 mod_fixed=-1 aging=0
 * Code bits of the laser model's lock point at the simulator temperature. The lock point holds 4 mW
 * of mean light at 10 dB, so bias = Ith + 0.7273 mW / slope and modulation = 6.545 mW / slope.
 * The bits are bench stimuli standing in for the sequencer's registers, each through 1 kohm.
 .func ith_ma() {1.0+4.944e-3*(temper-25)+2.872e-5*(temper-25)*(temper-25)}
 .func slope() {0.8*(1-0.0025*(temper-25))*(1-aging)}
-.func bias_code() {min(63,max(0,floor((ith_ma()+0.72727/slope())/0.05+0.5)+bias_offset))}
+.func bias_code() {bias_fixed >= 0 ? bias_fixed : min(63,max(0,floor((ith_ma()+0.72727/slope())/0.05+0.5)+bias_offset))}
 .func mod_code() {mod_fixed >= 0 ? mod_fixed : min(63,max(0,floor(6.5455/slope()/0.2+0.5)+mod_offset))}
 .func bit(code,k) {floor(code/pow(2,k))-2*floor(code/pow(2,k+1))}
 Bb0 NB0 VSS V = v(VDD)*bit(bias_code(),0)

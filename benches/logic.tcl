@@ -53,13 +53,22 @@ set failed [logic::failed_checks $logic_output]
 if {[llength $failed] != $failures} {
     fail "logic_tb printed $failures failures but [llength $failed] FAIL lines"
 }
+set false_locks [read_count logic_tb $logic_output false_locks]
+set missed_locks [read_count logic_tb $logic_output missed_locks]
+set misses [logic::lock_misses $logic_output]
+if {[llength $misses] != $false_locks + $missed_locks} {
+    fail "logic_tb printed $false_locks false and $missed_locks missed locks but [llength $misses] MISS lines"
+}
 
 set reset_output [simulate reset_tb]
 set unknowns [read_count reset_tb $reset_output reset_unknowns]
 
-# The failed checks go to stderr, so that only the two figures are read from stdout.
-foreach line $failed {
+# The failed checks and the false and missed locks go to stderr, so that only the figures are
+# read from stdout.
+foreach line [concat $failed $misses] {
     puts stderr $line
 }
 puts "failures = $failures"
+puts "false_locks = $false_locks"
+puts "missed_locks = $missed_locks"
 puts "reset_unknowns = $unknowns"

@@ -25,13 +25,31 @@ set modulation [model::table [file join $folder mod_table.dat] mod_ma]
 # MONITOR REFERENCE AND TIA
 set dc [offset::run_ngspice $folder chain [offset::compose "model parameters, mon_ref and tia" $header $cells \
     [offset::read_file [file join $root benches offset_dc.spice]]]]
-set reference_low [offset::figure $dc sink_low_ua]
-set reference_high [offset::figure $dc sink_high_ua]
 set tout_zero [offset::figure $dc tout_zero_v]
-set transimpedance [expr {[offset::transresistance $dc] / 1e3}]
+
+# TIA CLIPS
+set clips [offset::run_ngspice $folder tia_clips [offset::compose "model parameters, tia clips" $header $cells \
+    [offset::read_file [file join $root benches model_tia.spice]]]]
+
+# INTEGRATOR
+set run [offset::run_ngspice $folder integrator [offset::compose "model parameters, integrator" $header $cells \
+    [offset::read_file [file join $root benches model_integrator.spice]]]]
+set integrator [model::integrator [offset::figure $run small_input] [offset::figure $run small_v] \
+    [offset::figure $run next_v] [offset::figure $run below_v] [offset::figure $run above_v]]
+
+set chain [dict create \
+    reference_low_ua [offset::figure $dc sink_low_ua] \
+    reference_high_ua [offset::figure $dc sink_high_ua] \
+    transimpedance_kohm [expr {[offset::transresistance $dc] / 1e3}] \
+    tia_offset_mv [expr {1e3 * $tout_zero}] \
+    tout_high_mv [offset::figure $clips tout_high_mv] \
+    tout_low_mv [offset::figure $clips tout_low_mv] \
+    {*}$integrator]
 set parameters [file join $folder parameters.txt]
-model::write_parameters $parameters $bias $modulation $reference_low $reference_high $transimpedance \
-    [expr {1e3 * $tout_zero}]
+model::write_parameters $parameters $bias $modulation $chain
+dict for {name value} $chain {
+    puts [format "chain %s %.4f" $name $value]
+}
 
 # MODEL
 set image [file join $folder model.vvp]
@@ -49,6 +67,9 @@ if {![regexp -line {^model: done$} $sweep]} {
     error "model: the model run did not reach its end"
 }
 foreach line [regexp -all -inline -line {^point .*$} $sweep] {
+    puts $line
+}
+foreach line [model::lines $sweep acquire 24] {
     puts $line
 }
 
@@ -74,3 +95,6 @@ foreach side {minus plus} {
 puts [format "power_dev_db = %.4f" [offset::figure $sweep power_dev_db]]
 puts [format "er_dev_db = %.4f" [offset::figure $sweep er_dev_db]]
 puts [format "agreement_pct = %.4f" [model::worst $agreements]]
+puts [format "acquire_periods = %.2f" [offset::figure $sweep acquire_periods]]
+puts [format "acquire_monitor_pct = %.3f" [offset::figure $sweep acquire_monitor_pct]]
+puts [format "acquire_er_db = %.4f" [offset::figure $sweep acquire_er_db]]

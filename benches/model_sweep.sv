@@ -147,28 +147,116 @@ module model_sweep;
     end
   endtask
 
-  // WINDOWS FROM THE CODE ENDS
-  // Windows until the lock rows hold: mean monitor current within 5% and extinction ratio
-  // within 1 dB.
-  task automatic count_windows(input real celsius, input integer start);
-    integer windows;
-    reg     held;
+  // ACQUISITION FROM THE CODE ENDS
+  // CAL stays high until LOCKED rises, within a bound, so that the sequencer runs repeat passes
+  // after each pass that did not lock. A start that never locks counts as the bound.
+  localparam integer ACQUIRE_BOUND = 400;    // comparator periods
+
+  real    acquire_periods_worst = 0.0;
+  real    acquire_monitor_worst = 0.0;
+  real    acquire_ratio_worst = 0.0;
+  real    cal_time = 0.0;
+  real    lock_time = 0.0;
+  integer passes = 0;
+  reg     record_passes = 1'b0;
+  real    start_celsius, start_loss;
+  integer start_bias, start_mod;
+
+  always @(posedge locked)
+    lock_time = $realtime;
+
+  // A pass commits on the falling edge that loads its last nearer code.
+  always @(negedge clk)
+    if (cal === 1'b1 && model.sequencer.committing === 1'b1) begin
+      #1;
+      passes = passes + 1;
+      if (record_passes)
+        $display("pass temperature %6.1f aging %4.2f start %2d/%2d pass %0d periods %7.2f bias %2d mod %2d locked %0d at_limit %0d",
+                 start_celsius, start_loss, start_bias, start_mod, passes,
+                 ($realtime - 1.0 - cal_time) / 40.0, model.sequencer.bias_committed,
+                 model.sequencer.mod_committed, locked, at_limit);
+    end
+
+  task automatic open_window(input real celsius, input real loss, input integer bias,
+                             input integer modulation);
     begin
-      set_laser(celsius, 0.0);
-      reset_to(start, start);
-      windows = 0;
-      held = 1'b0;
-      while (!held && windows < 10) begin
-        calibrate();
-        windows = windows + 1;
-        held = magnitude(monitor_ua() - 100.0) <= 5.0 && magnitude(ratio_error_db()) <= 1.0;
-        $display("windows temperature %6.1f start %2d window %2d bias %2d mod %2d at_limit %0d monitor_ua %8.3f er_db %8.4f",
-                 celsius, start, windows, bias_code, mod_code, at_limit, monitor_ua(), ratio_error_db());
-      end
-      if (held)
-        $display("windows_needed temperature %0.1f start %0d = %0d", celsius, start, windows);
-      else
-        $display("windows_needed temperature %0.1f start %0d = not reached in %0d", celsius, start, windows);
+      start_celsius = celsius;
+      start_loss = loss;
+      start_bias = bias;
+      start_mod = modulation;
+      set_laser(celsius, loss);
+      reset_to(bias, modulation);
+      passes = 0;
+      @(posedge clk);
+      #7 cal = 1'b1;
+      cal_time = $realtime;
+    end
+  endtask
+
+  task automatic close_window();
+    begin
+      #7 cal = 1'b0;
+      repeat (3) @(posedge clk);
+    end
+  endtask
+
+  task automatic acquire(input real celsius, input real loss, input integer bias,
+                         input integer modulation);
+    real periods;
+    begin
+      open_window(celsius, loss, bias, modulation);
+      repeat (ACQUIRE_BOUND)
+        if (locked !== 1'b1)
+          @(posedge clk);
+      periods = (locked === 1'b1) ? (lock_time - cal_time) / 40.0 : ACQUIRE_BOUND;
+      close_window();
+
+      $display("acquire temperature %6.1f aging %4.2f start %2d/%2d locked %0d periods %7.2f passes %0d bias %2d mod %2d at_limit %0d monitor_pct %7.3f er_db %8.4f",
+               celsius, loss, bias, modulation, locked, periods, passes, bias_code, mod_code,
+               at_limit, monitor_ua() - 100.0, ratio_error_db());
+      if (periods > acquire_periods_worst)
+        acquire_periods_worst = periods;
+      if (magnitude(monitor_ua() - 100.0) > magnitude(acquire_monitor_worst))
+        acquire_monitor_worst = monitor_ua() - 100.0;
+      if (magnitude(ratio_error_db()) > magnitude(acquire_ratio_worst))
+        acquire_ratio_worst = ratio_error_db();
+    end
+  endtask
+
+  // One window of a fixed length from one start, as the system bench holds CAL.
+  task automatic hold_window(input real celsius, input integer bias, input integer modulation,
+                             input integer periods);
+    begin
+      open_window(celsius, 0.0, bias, modulation);
+      repeat (periods) @(posedge clk);
+      close_window();
+      $display("after temperature %6.1f start %2d/%2d periods %0d bias %2d mod %2d locked %0d at_limit %0d monitor_pct %7.3f er_db %8.4f",
+               celsius, bias, modulation, periods, bias_code, mod_code, locked, at_limit,
+               monitor_ua() - 100.0, ratio_error_db());
+    end
+  endtask
+
+  task automatic acquire_from_ends(input real celsius, input real loss);
+    begin
+      acquire(celsius, loss, 0, 0);
+      acquire(celsius, loss, 63, 63);
+      acquire(celsius, loss, 0, 63);
+      acquire(celsius, loss, 63, 0);
+    end
+  endtask
+
+  // The monitor error is in % of 100 uA, signed, and the extinction-ratio error in dB.
+  task automatic run_acquisition();
+    begin
+      acquire_from_ends(-40.0, 0.0);
+      acquire_from_ends(25.0, 0.0);
+      acquire_from_ends(85.0, 0.0);
+      acquire_from_ends(-40.0, 0.1);
+      acquire_from_ends(25.0, 0.1);
+      acquire_from_ends(85.0, 0.1);
+      $display("acquire_periods = %0.2f", acquire_periods_worst);
+      $display("acquire_monitor_pct = %0.3f", acquire_monitor_worst);
+      $display("acquire_er_db = %0.4f", acquire_ratio_worst);
     end
   endtask
 
@@ -207,8 +295,9 @@ module model_sweep;
   endtask
 
   // MAIN
-  string parameters, mode;
-  real   corner_celsius;
+  string  parameters, mode;
+  real    corner_celsius;
+  integer window_bias, window_mod, window_periods;
 
   initial begin
     if (!$value$plusargs("parameters=%s", parameters))
@@ -221,13 +310,18 @@ module model_sweep;
       if (!$value$plusargs("temperature=%f", corner_celsius))
         $fatal(1, "model: no +temperature=C");
       run_sweep(corner_celsius);
-    end else if (mode == "windows") begin
-      count_windows(-40.0, 0);
-      count_windows(-40.0, 63);
-      count_windows(25.0, 0);
-      count_windows(25.0, 63);
-      count_windows(85.0, 0);
-      count_windows(85.0, 63);
+      run_acquisition();
+    end else if (mode == "acquisition") begin
+      record_passes = 1'b1;
+      run_acquisition();
+    end else if (mode == "start") begin
+      if (!$value$plusargs("temperature=%f", corner_celsius)
+          || !$value$plusargs("bias=%d", window_bias)
+          || !$value$plusargs("mod=%d", window_mod)
+          || !$value$plusargs("periods=%d", window_periods))
+        $fatal(1, "model: the start mode needs +temperature=C +bias=CODE +mod=CODE +periods=N");
+      record_passes = 1'b1;
+      hold_window(corner_celsius, window_bias, window_mod, window_periods);
     end else if (mode == "linearity") begin
       linearity("bias", 0);
       linearity("modulation", 1);

@@ -4,13 +4,16 @@ duiker-beam system bench
 .options method=gear maxord=2
 
 * PARAMETERS
-* CAL rises between CLK edges and falls 64 comparator periods later; CLK stops after the next
-* falling edge. BEN drops after the window and rises again on a data rising edge.
+* CAL rises between CLK edges and falls cal_periods comparator periods later; CLK stops after the
+* next falling edge. BEN drops after the window and rises again on a data rising edge.
+* bias_fixed and mod_fixed, where not negative, replace the code offset from the lock point.
 .param tbit=5n tedge=200p tclk=40n
-.param trst=90n tcal=190n tcal_end={190n+64*40n} tclk_stop={190n+64*40n+25n}
-.param tben_off={190n+64*40n+40n} tdata=2800n tben_on=2850n tstop=3100n
+.param cal_periods=64 bias_fixed=-1 mod_fixed=-1
+.param trst=90n tcal=190n tcal_end={190n+cal_periods*40n} tclk_stop={tcal_end+25n}
+.param tben_off={tcal_end+40n} tdata={tcal_end+50n} tben_on={tcal_end+100n} tstop={tcal_end+350n}
 .param vcm=0.8 vswing=0.2
 .param aging=0
+.csparam tstop={tstop}
 
 * SUPPLIES
 vvdd VDD 0 {vdd}
@@ -47,7 +50,8 @@ rsleep SLEEPS SLEEP 50
 
 * INITIAL CODES, code_offset FROM THE LOCK POINT
 .include benches/lock_codes.spice
-xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={code_offset} aging={aging}
+xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={code_offset}
++ bias_fixed={bias_fixed} mod_fixed={mod_fixed} aging={aging}
 
 * SEQUENCER
 .include benches/sequencer.spice
@@ -67,7 +71,7 @@ xdump OUTB VLD dump
 .control
 set num_threads=1
 save v(po) v(ild) v(clk) v(cal) v(ben) v(dp) v(dn) v(txcal) v(ermode) v(locked) v(at_limit) v(cmp) v(bc0) v(bc1) v(bc2) v(bc3) v(bc4) v(bc5) v(mc0) v(mc1) v(mc2) v(mc3) v(mc4) v(mc5)
-tran 0.5n 3100n
+tran 0.5n $&tstop
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -19,18 +19,19 @@ set cal_off [lindex [waves::crossings $t $calibrate $threshold fall $cal_on] 0]
 if {$cal_on eq "" || $cal_off eq ""} {
     error "system: CAL does not rise and fall in the record"
 }
-set clock_rises [waves::crossings $t $clock $threshold rise $cal_on]
+set clock_rises [waves::crossings $t $clock $threshold rise $cal_on $cal_off]
 set clock_falls [waves::crossings $t $clock $threshold fall $cal_on]
 if {[llength $clock_rises] < 64} {
-    error "system: only [llength $clock_rises] comparator periods after CAL rose"
+    error "system: only [llength $clock_rises] comparator periods while CAL was high"
 }
-set period_64 [lindex $clock_rises 63]
+set window_end [lindex $clock_rises end]
 
 # LOCK FIGURES
-# The last whole data period is the two comparator periods before the 64th edge. The levels
-# take the two data periods before it, since the square measure needs two of each edge.
-set mean_light [waves::mean $t $light [expr {$period_64 - 80e-9}] $period_64]
-set lock_wave [measure::square $t $light [expr {$period_64 - 160e-9}] $period_64]
+# The last whole data period is the two comparator periods before the window's last edge (the
+# 64th in the lock rows). The levels take the two data periods before it, since the square
+# measure needs two of each edge.
+set mean_light [waves::mean $t $light [expr {$window_end - 80e-9}] $window_end]
+set lock_wave [measure::square $t $light [expr {$window_end - 160e-9}] $window_end]
 set ratio [measure::ratio_db [dict get $lock_wave high] [dict get $lock_wave low]]
 
 # BURST FIGURES
@@ -52,7 +53,7 @@ set mod_bits [lmap k {0 1 2 3 4 5} {waves::column $data v(mc$k)}]
 set previous ""
 set count 0
 foreach fall $clock_falls {
-    if {$fall > $period_64} break
+    if {$fall > $window_end} break
     set sample [expr {$fall + 10e-9}]
     set codes [list [measure::code_at $t $bias_bits $threshold $sample] [measure::code_at $t $mod_bits $threshold $sample]]
     if {$codes ne $previous} {
@@ -64,11 +65,12 @@ foreach fall $clock_falls {
     }
 }
 
+puts [format "window_periods = %d" [llength $clock_rises]]
 puts [format "mon_error_pct = %.3f" [expr {100.0 * ($mean_light / $target_mw - 1.0)}]]
 puts [format "er_error_db = %.3f" [expr {$ratio - 10.0}]]
 puts [format "burst_power_error_pct = %.3f" [expr {100.0 * ($burst_light / $target_mw - 1.0)}]]
 puts [format "burst_er_error_db = %.3f" [expr {$burst_ratio - 10.0}]]
-puts [format "locked = %d" [expr {[waves::value_at $t [waves::column $data v(locked)] $period_64] > $threshold}]]
-puts [format "at_limit = %d" [expr {[waves::value_at $t [waves::column $data v(at_limit)] $period_64] > $threshold}]]
-puts [format "final_bias_code = %d" [measure::code_at $t $bias_bits $threshold $period_64]]
-puts [format "final_mod_code = %d" [measure::code_at $t $mod_bits $threshold $period_64]]
+puts [format "locked = %d" [expr {[waves::value_at $t [waves::column $data v(locked)] $window_end] > $threshold}]]
+puts [format "at_limit = %d" [expr {[waves::value_at $t [waves::column $data v(at_limit)] $window_end] > $threshold}]]
+puts [format "final_bias_code = %d" [measure::code_at $t $bias_bits $threshold $window_end]]
+puts [format "final_mod_code = %d" [measure::code_at $t $mod_bits $threshold $window_end]]

@@ -269,9 +269,9 @@ window. Its first runs found one fault in the sequencer.
      - A target beyond the search's reach from the window's start (31 codes, 15 trades, then 7
        codes) ends the window off target with AT_LIMIT low.
      - minor
-     - None in the logic. Every window of the logic bench and the model sweep started within
-       reach and locked. A cold start takes more windows, which the datasheet states.
-     - ``make model-records`` (windows from codes 0 and 63 at -40, 25 and 85 C)
+     - None in the first cut. Every window of the logic bench and the model sweep started within
+       reach and locked. Repeat passes later took over (V1 below).
+     - the acquisition rows and the logic bench's cold starts (V1)
 
 Standby and data rates
 ----------------------
@@ -280,7 +280,7 @@ The plan for standby, the 20 to 200 MHz data range and acquisition from any code
 against the built design by hand, and the signed-off design was read with its CI waveforms and
 with burst and system runs at conditions that CI does not use. This table holds the findings
 that bear on standby and on the burst path. The findings on acquisition (M1, M4, M8 and V1) are
-not built yet and stand on signoff/pending.
+in the last table.
 
 .. list-table::
    :header-rows: 1
@@ -407,3 +407,63 @@ in the benches themselves.
      - Nodesets on the nodes where Newton wanders from zero, and optran with the transient
        operating point off, so such a point fails the run.
      - dac and model benches; the dac measure's test on a sink with no DC solution
+
+Acquisition
+-----------
+
+The plan for acquisition from any code was read against the built design with the findings of the
+review of the modes (M1, M4, M8) and of the signed-off design (V1). Building it found that the
+plan's repeat passes do not converge in time once the model follows the transistors (A1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The whole circuit at tt from codes 0/0 ended its window at 30/5 with LOCKED high,
+       AT_LIMIT low and the 100 MHz burst 79.7% short of 4 mW, because LOCKED only said that the
+       search had completed.
+     - serious
+     - LOCKED rises only when the ratio and trim phases of a pass each saw both decision signs
+       and each switch could move, and passes repeat while CAL stays high
+       (doc/notes/acquisition-passes.md).
+     - ``make acquire`` (doc/runs/acquire.txt), rows acquire_periods, acquire_monitor and
+       acquire_er, logic bench cases 16 and 20, row logic_false_locks
+   * - M1
+     - A rule on the last decisions of each phase rejects good locks: at 85 C from 8 LSB low the
+       power phase ends at 63 with every decision low, and at 25 C from 8 LSB high the ratio
+       phase ends on the nearest code after three decisions of one sign.
+     - serious
+     - Both signs count anywhere in the ratio and trim phases, and the power phase is exempt
+       because the trim takes up its residual.
+     - row lock_flag (LOCKED at the 64th period on transistors, every corner, both code offsets);
+       logic bench cases 1 to 9, which must lock in the first pass
+   * - M4
+     - A 62-period first pass loads its last codes inside the system bench's measurement
+       windows.
+     - minor
+     - The first pass keeps the 56-period schedule, and only repeat passes differ.
+     - lock rows, unchanged; the logic bench checks that the lock rows commit by the 64th period
+   * - M8
+     - A 16-trade first step takes the bias to 31 at 85 C, just above the laser's threshold.
+     - minor
+     - None needed for the plan's trades. Repeat passes now move the bias and the modulation by
+       32 codes in their level phases, cut at the code limits.
+     - logic bench case 19 (steps cut at the limits), the acquisition rows
+   * - A1
+     - With the plan's repeat passes (32 codes, 16 trades) the whole circuit at tt from 0/0
+       committed 30/5, 24/26 and 34/42 in 192 periods and never locked. The model with TOUT and
+       integrator saturation gave the same passes and needed four passes (237 periods) from
+       the worst cold starts, with a false lock at the ss_cold parameters.
+     - serious
+     - Far from the lock point a decision over both data levels follows the half integrated
+       second and the one that clips less. Repeat passes set the bias against the low level
+       alone and the modulation against the high level alone, with TXCAL held, before short
+       ratio and trim phases.
+     - rows acquire_periods, acquire_monitor and acquire_er at every corner; ``make acquire``
+

@@ -22,44 +22,33 @@ module sequencer (
 );
 
   // SCHEDULE
-  localparam [1:0] PHASE_POWER = 2'd0;
-  localparam [1:0] PHASE_RATIO = 2'd1;
-  localparam [1:0] PHASE_TRIM  = 2'd2;
+  // The first pass of a window searches power, ratio and trim from the codes in use, as the lock
+  // rows measure it. A repeat pass first sets the bias from the low light level alone and the
+  // modulation from the high level alone, each over the whole code range, then runs the ratio
+  // and trim phases with short steps. Far from the lock point a decision that sums both levels
+  // saturates the TIA and integrator and follows the order of the two halves, while one level
+  // held for both halves gives a decision of the right sign.
+  localparam [2:0] PHASE_POWER = 3'd0;
+  localparam [2:0] PHASE_RATIO = 3'd1;
+  localparam [2:0] PHASE_TRIM  = 3'd2;
+  localparam [2:0] PHASE_LOW   = 3'd3;  // bias against the low level, TXCAL held low
+  localparam [2:0] PHASE_HIGH  = 3'd4;  // modulation against the high level, TXCAL held high
 
   localparam [1:0] KIND_STEP   = 2'd0;
   localparam [1:0] KIND_SWITCH = 2'd1;  // one more LSB the way the decision asks
   localparam [1:0] KIND_PICK   = 2'd2;  // second half, picks one of the two codes
 
-  localparam [4:0] LAST_SLOT = 5'd17;
-  localparam [5:0] CODE_MAX  = 6'd63;
+  localparam [5:0] CODE_MAX = 6'd63;
 
   localparam integer WAKE_PERIODS = 80;   // 3.2 us at 25 MHz, twice the longest wake
   localparam [6:0]   WAKE_LAST    = WAKE_PERIODS - 1;
 
-  function automatic [1:0] phase_of(input [4:0] slot);
-    if (slot <= 5'd6)
-      phase_of = PHASE_POWER;
-    else if (slot <= 5'd12)
-      phase_of = PHASE_RATIO;
-    else
-      phase_of = PHASE_TRIM;
-  endfunction
-
-  function automatic [1:0] kind_of(input [4:0] slot);
-    case (slot)
-      5'd5, 5'd11, 5'd16: kind_of = KIND_SWITCH;
-      5'd6, 5'd12, 5'd17: kind_of = KIND_PICK;
-      default:            kind_of = KIND_STEP;
-    endcase
-  endfunction
-
-  function automatic [5:0] step_of(input [4:0] slot);
-    case (slot)
-      5'd0:                step_of = 6'd16;
-      5'd1, 5'd7:          step_of = 6'd8;
-      5'd2, 5'd8, 5'd13:   step_of = 6'd4;
-      5'd3, 5'd9, 5'd14:   step_of = 6'd2;
-      default:             step_of = 6'd1;
+  function automatic [5:0] first_step(input [2:0] phase, input first);
+    case (phase)
+      PHASE_POWER: first_step = 6'd16;
+      PHASE_RATIO: first_step = first ? 6'd8 : 6'd4;
+      PHASE_TRIM:  first_step = 6'd4;
+      default:     first_step = 6'd32;
     endcase
   endfunction
 
@@ -136,42 +125,84 @@ module sequencer (
 
   wire starting = cal_meta & ~window;
 
-  // SLOT COUNTER
+  // DECISION COUNTER
+  // A pass that commits without a lock runs straight into the next one, whose first period is
+  // measured 40 ns after the commit like any other. The level phases end at their 1 LSB step,
+  // the others with a nearer-code choice.
   reg       started;
   reg       finished;
+  reg       first_pass;
   reg [1:0] beat;             // 0 and 1 measured, 2 compared
-  reg [4:0] slot;
+  reg [2:0] phase;
+  reg [1:0] kind;
+  reg [5:0] step;
   reg       comparing;
   reg       outside_measure;  // rising-edge half of INTRST
+
+  reg [2:0] next_phase;
+
+  always_comb
+    case (phase)
+      PHASE_LOW:   next_phase = PHASE_HIGH;
+      PHASE_HIGH:  next_phase = PHASE_RATIO;
+      PHASE_POWER: next_phase = PHASE_RATIO;
+      PHASE_RATIO: next_phase = PHASE_TRIM;
+      default:     next_phase = PHASE_LOW;
+    endcase
+
+  wire level_phase = (phase == PHASE_LOW) || (phase == PHASE_HIGH);
+  wire last_step   = (kind == KIND_STEP) && (step == 6'd1);
+  wire phase_done  = level_phase ? last_step : (kind == KIND_PICK);
+  wire pass_ending = (beat == 2'd2) && (phase == PHASE_TRIM) && (kind == KIND_PICK);
+
+  // A commit with LOCKED ends the search at the edge after it, where TXCAL must go on toggling.
+  wire [2:0] following = phase_done ? next_phase : phase;       // phase of the next decision
+  wire [2:0] upcoming  = (beat == 2'd2) ? following : phase;    // phase of the coming CLK period
+  wire       searching = started && !finished && !(pass_ending && LOCKED);
 
   always @(posedge CLK or negedge search_clear_n)
     if (!search_clear_n) begin
       TXCAL           <= 1'b0;
       started         <= 1'b0;
       finished        <= 1'b0;
+      first_pass      <= 1'b1;
       beat            <= 2'd0;
-      slot            <= 5'd0;
+      phase           <= PHASE_POWER;
+      kind            <= KIND_STEP;
+      step            <= first_step(PHASE_POWER, 1'b1);
       comparing       <= 1'b0;
       outside_measure <= 1'b1;
       HOLD            <= 1'b0;
     end else begin
       if (window)
-        TXCAL <= ~TXCAL;
+        TXCAL <= (searching && upcoming == PHASE_LOW)  ? 1'b0 :
+                 (searching && upcoming == PHASE_HIGH) ? 1'b1 : ~TXCAL;
 
       if (!started) begin
         started         <= window;
         outside_measure <= ~window;
       end else if (!finished) begin
         comparing       <= (beat == 2'd1);
-        outside_measure <= (beat == 2'd1) || (beat == 2'd2 && slot == LAST_SLOT);
-        HOLD            <= (beat == 2'd1) && (kind_of(slot) == KIND_SWITCH);
+        outside_measure <= (beat == 2'd1) || (pass_ending && LOCKED);
+        HOLD            <= (beat == 2'd1) && (kind == KIND_SWITCH);
 
         if (beat == 2'd2) begin
           beat <= 2'd0;
-          if (slot == LAST_SLOT)
-            finished <= 1'b1;
-          else
-            slot <= slot + 5'd1;
+          if (phase_done) begin
+            phase <= next_phase;
+            kind  <= KIND_STEP;
+            step  <= first_step(next_phase, first_pass && !pass_ending);
+          end else if (last_step) begin
+            kind <= KIND_SWITCH;
+          end else if (kind == KIND_SWITCH) begin
+            kind <= KIND_PICK;
+          end else begin
+            step <= step >> 1;
+          end
+          if (pass_ending) begin
+            finished   <= LOCKED;
+            first_pass <= 1'b0;
+          end
         end else begin
           beat <= beat + 2'd1;
         end
@@ -179,10 +210,7 @@ module sequencer (
     end
 
   // MOVES
-  wire [1:0] phase = phase_of(slot);
-  wire [1:0] kind  = kind_of(slot);
-  wire [5:0] step  = step_of(slot);
-  wire       high  = CMP;
+  wire high = CMP;
 
   reg  [5:0] bias_working, mod_working;
   reg  [5:0] bias_previous, mod_previous;
@@ -205,6 +233,14 @@ module sequencer (
         mod_moved  = mod_working + amount;
         bias_moved = bias_working - (amount << 1);
       end
+    end else if (phase == PHASE_HIGH) begin
+      if (high) begin
+        amount    = smaller(step, mod_working);
+        mod_moved = mod_working - amount;
+      end else begin
+        amount    = smaller(step, CODE_MAX - mod_working);
+        mod_moved = mod_working + amount;
+      end
     end else begin
       if (high) begin
         amount     = smaller(step, bias_working);
@@ -215,7 +251,6 @@ module sequencer (
       end
     end
   end
-
   // NEARER-CODE CHOICE
   // The last step leaves the code within one LSB (one trade) of the target, so the switch moves
   // one more the way its own decision asks and the two codes compared lie either side of the
@@ -267,7 +302,7 @@ module sequencer (
         default: begin
           bias_working <= bias_picked;
           mod_working  <= mod_picked;
-          if (slot == LAST_SLOT) begin
+          if (phase == PHASE_TRIM) begin
             bias_committed <= bias_picked;
             mod_committed  <= mod_picked;
           end
@@ -277,37 +312,66 @@ module sequencer (
 
   // FALLING-EDGE CONTROLS
   reg reset_after_fall;  // falling-edge half of INTRST
-  reg pass_limit;        // a phase of this pass ended at a limit
 
   always @(negedge CLK or negedge search_clear_n)
     if (!search_clear_n) begin
       reset_after_fall <= 1'b1;
       ERMODE           <= 1'b0;
-      pass_limit       <= 1'b0;
     end else begin
       reset_after_fall <= outside_measure & ~HOLD;
       if (comparing)
-        ERMODE <= (phase_of(slot + 5'd1) == PHASE_RATIO);
-      if (comparing && kind == KIND_PICK && ended_at_limit)
-        pass_limit <= 1'b1;
+        ERMODE <= (following == PHASE_RATIO);
     end
 
   // INTRST is the AND of a rising-edge and a falling-edge flop. Only one of
   // them changes at any edge, which keeps the output free of glitches.
   assign INTRST = outside_measure & reset_after_fall;
 
-  // STATUS
-  // Only the commit of a search writes the status, so a window cut short keeps that of the last
-  // completed one.
-  wire committing = comparing && kind == KIND_PICK && slot == LAST_SLOT;
+  // LOCK EVIDENCE
+  // The ratio and trim phases of a pass are on target when each saw decisions of both signs and
+  // its switch could move. The power phase is left out, because the trim takes up its residual,
+  // and a power search cut at a code limit is normal far from the lock point.
+  reg ratio_high, ratio_low, trim_high, trim_low;
+  reg ratio_blocked, ratio_limit;
 
+  wire committing = comparing && kind == KIND_PICK && phase == PHASE_TRIM;
+
+  always @(negedge CLK or negedge search_clear_n)
+    if (!search_clear_n)
+      {ratio_high, ratio_low, trim_high, trim_low, ratio_blocked, ratio_limit} <= 6'd0;
+    else if (committing)
+      {ratio_high, ratio_low, trim_high, trim_low, ratio_blocked, ratio_limit} <= 6'd0;
+    else if (comparing)
+      case (phase)
+        PHASE_RATIO: begin
+          ratio_high <= ratio_high | high;
+          ratio_low  <= ratio_low | ~high;
+          if (kind == KIND_PICK) begin
+            ratio_blocked <= switch_blocked;
+            ratio_limit   <= ended_at_limit;
+          end
+        end
+        PHASE_TRIM: begin
+          trim_high <= trim_high | high;
+          trim_low  <= trim_low | ~high;
+        end
+        default: ;
+      endcase
+
+  wire trim_on_target  = (trim_high | high) & (trim_low | ~high) & ~switch_blocked;
+  wire ratio_on_target = ratio_high & ratio_low & ~ratio_blocked;
+
+  // STATUS
+  // Only the commit of a pass writes the status, so a pass cut short keeps that of the last
+  // completed one. AT_LIMIT says that the ratio or trim phase of that pass ended with a code held
+  // at a limit, so the target lies beyond a DAC.
   always @(negedge CLK or negedge released)
     if (!released) begin
       LOCKED   <= 1'b0;
       AT_LIMIT <= 1'b0;
     end else if (committing) begin
-      LOCKED   <= 1'b1;
-      AT_LIMIT <= pass_limit | ended_at_limit;
+      LOCKED   <= ratio_on_target & trim_on_target;
+      AT_LIMIT <= ratio_limit | ended_at_limit;
     end
 
   // OUTPUTS

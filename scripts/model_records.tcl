@@ -33,8 +33,11 @@ puts $record "Model records, written by scripts/model_records.tcl (make model-re
 puts $record "Design: work tree at [exec git rev-parse --short HEAD]"
 puts $record "Each corner's parameters come from its own model bench run (signoff sim signoff/duiker_beam.toml model)."
 puts $record "Linearity is end-point INL and DNL of each DAC through its output stage into the laser, in LSB."
-puts $record "Windows are counted from both codes at 0 and at 63, until the mean monitor current is within 5%"
-puts $record "and the extinction ratio within 1 dB of 10 dB."
+puts $record "Acquisition holds CAL high from codes 0/0, 63/63, 0/63 and 63/0 until LOCKED rises, at most 400"
+puts $record "comparator periods, at -40, 25 and 85 C with the slope new and aged by 10%. A pass line gives the"
+puts $record "codes each pass committed, with LOCKED and AT_LIMIT, and the comparator periods since CAL rose. An"
+puts $record "acquire line gives the end state, with the mean monitor error in % of 100 uA and the extinction"
+puts $record "ratio less 10 dB."
 foreach corner $corners {
     set folder [file join build records $corner spec model $corner]
     set image [file join $folder model.vvp]
@@ -43,15 +46,19 @@ foreach corner $corners {
         fail "no model image or parameters in $folder"
     }
     puts $record "\n$corner: [dict get $summaries $corner]"
-    foreach mode {linearity windows} {
+    foreach mode {linearity acquisition} {
         if {[catch {exec vvp -n $image +parameters=$parameters +mode=$mode 2>@1} output]} {
             fail "the model failed in $mode mode at $corner:\n$output"
         }
         if {![regexp -line {^model: done$} $output]} {
             fail "the model did not finish in $mode mode at $corner"
         }
+        set starts [llength [regexp -all -inline -line {^acquire .*$} $output]]
+        if {$mode eq "acquisition" && $starts != 24} {
+            fail "the acquisition at $corner printed $starts starts, not 24"
+        }
         foreach line [split $output \n] {
-            if {[regexp {^(linearity|windows)} $line]} {
+            if {[regexp {^(linearity|pass|acquire)} $line]} {
                 puts $record $line
             }
         }

@@ -21,3 +21,8 @@ proc logic::count {output name} {
 proc logic::failed_checks {output} {
     return [regexp -all -inline -line {^FAIL .*$} $output]
 }
+
+# The lines of false and missed locks, each beginning 'MISS '.
+proc logic::lock_misses {output} {
+    return [regexp -all -inline -line {^MISS .*$} $output]
+}

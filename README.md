@@ -174,7 +174,7 @@ of f78daf3. The predriver has changed since, so they compare the two netlists at
 | BIAS_INIT, MOD_INIT | in | 6 bit each | codes loaded at reset |
 | BIAS_CODE, MOD_CODE | out | 6 bit each | codes in use |
 | SLEEP | in | 1.8 V CMOS | standby, high turns every bias off and keeps the codes and status |
-| LOCKED, AT_LIMIT | out | 1 bit each | the last completed search finished, a phase of it ended with a code held at 0 or 63; both change only when a search commits, and reset clears them |
+| LOCKED, AT_LIMIT | out | 1 bit each | the last completed pass ended its ratio and trim phases on target; its ratio or trim phase ended with a code held at 0 or 63; both change only when a pass commits, and reset clears them |
 | READY | out | 1 bit | the driver is awake; BEN and CAL are ignored while it is low |
 
 ## Calibration
@@ -182,16 +182,27 @@ of f78daf3. The predriver has changed since, so they compare the two netlists at
 A window starts on a CAL rising edge seen while READY is high, with BEN high. The sequencer drives the laser with a 12.5 MHz
 square wave (TXCAL), and each decision takes three comparator periods: one data period is
 integrated while CLK is low, the comparator strobes at its end, the new code loads on the next
-falling edge and settles for 40 ns. The average-power phase steps the bias code by 16, 8, 4, 2
-and 1. The extinction-ratio phase trades one modulation step for two bias steps in steps of 8,
-4, 2 and 1 trades. A final bias trim steps by 4, 2 and 1. After its last step a phase is within
-one LSB (or one trade) of its target. It then moves one more the way its decision asks, so that
-the two codes lie either side of the target, and keeps the nearer of them from the sign of one
-period integrated at each, with the integrator held (HOLD) in the comparator period between
-them. The search ends 56 comparator periods after CAL rises and then writes the committed codes,
-which drive the DACs whenever no search is running. A window cut short (CAL falling, SLEEP
-rising) therefore leaves the last completed codes in use, with their status. LOCKED and AT_LIMIT
-change only when a search commits, and a reset clears them.
+falling edge and settles for 40 ns. The decisions run in passes. In the first pass the
+average-power phase steps the bias code by 16, 8, 4, 2 and 1, the extinction-ratio phase trades
+one modulation step for two bias steps in steps of 8, 4, 2 and 1 trades, and a final bias trim
+steps by 4, 2 and 1. After its last step a phase is within one LSB (or one trade) of its target.
+It then moves one more the way its decision asks, so that the two codes lie either side of the
+target, and keeps the nearer of them from the sign of one period integrated at each, with the
+integrator held (HOLD) in the comparator period between them. The first pass commits 56
+comparator periods after CAL rises.
+
+Every completed pass commits its codes, which drive the DACs whenever no pass is running, and
+writes LOCKED and AT_LIMIT. LOCKED is set when the ratio and trim phases each saw decisions of
+both signs and each switch could move. AT_LIMIT is set when the ratio or trim phase ended with a
+code held at 0 or 63 and would have moved further. While CAL stays high after a pass without
+LOCKED, a repeat pass starts from the committed codes. It sets the bias against the low light
+level alone (TXCAL held low) by 32, 16, 8, 4, 2 and 1, then the modulation against the high level
+alone (TXCAL held high, bias unchanged) by the same steps, and ends with a ratio phase of 4, 2 and
+1 trades and the trim, each with its nearer-code choice. A repeat pass commits 66 periods after
+the one before, so a first pass and two repeat passes fit in the 192 comparator periods that a
+cold start may take (doc/notes/acquisition-passes.md gives the reasons for the level phases). A
+pass cut short (CAL falling, SLEEP rising) commits nothing and leaves the last completed codes in
+use, with their status. A reset clears LOCKED and AT_LIMIT.
 
 ## Standby
 
@@ -266,6 +277,8 @@ corner through signoff's header and netlist, and nothing is cached:
 |---|---|
 | Bias and modulation current of every code | each DAC through its output stage into the laser, one DC sweep over the 64 codes (benches/model_dac.spice) |
 | mon_ref's two levels, the TIA's transimpedance and output offset | mon_ref and the TIA at DC (benches/offset_dc.spice) |
+| TOUT's two clip levels | mon_ref and the TIA at DC, with no light and with the photodiode current swept across the point where the TIA lets go of MON (benches/model_tia.spice) |
+| The integrator's gain over one CLK-low half, the share of its charge that it keeps over the next one, and its two clips | swap, integrator and comparator over eight comparator periods with TOUT driven (benches/model_integrator.spice) |
 
 The bench then runs the model. It first locks from codes 8 LSB below and 8 LSB above the lock
 point at the corner's temperature. From there the laser temperature runs down to -40 C, up to 85 C
@@ -280,19 +293,36 @@ the mean photodiode current is taken over four whole data periods after 160 ns o
 figure is the model's mean monitor current at those codes less the transistors', in % of the
 transistors'. Where the two locks differ, the larger disagreement is printed.
 
-Records too long for CI come from the model: `make model-records` runs the model bench at each
-corner and then the model in two more modes, for the end-point INL and DNL of both DACs and for
-the number of windows needed from codes 0 and 63 at -40, 25 and 85 C. The records are in
-doc/runs/model_records.txt.
+The detection chain clips TOUT and the integrator at those levels, and the integrator keeps only
+part of its charge from one CLK-low half to the next, so the second half of a decision weighs
+about twice the first. Far from the lock point this decides where a pass goes, and the model
+follows the transistors' decisions there (doc/runs/acquire.txt).
+
+The bench also runs acquisitions from the code ends: codes 0/0, 63/63, 0/63 and 63/0 at -40, 25
+and 85 C, new and aged by 10%, each with CAL held until LOCKED rises (400 comparator periods at
+most). model.acquire_periods is the most comparator periods from CAL rising to LOCKED rising,
+model.acquire_monitor_pct the end state's mean monitor current error in % of 100 uA with the
+largest magnitude, and model.acquire_er_db the extinction ratio less 10 dB with the largest
+magnitude. Every start's periods, number of passes and end codes are in the bench's log.
+
+Records too long for CI come from the model and the transistors. `make model-records` runs the
+model bench at each corner and then the model in two more modes, for the end-point INL and DNL of
+both DACs and for the passes of each acquisition from the code ends, recorded in
+doc/runs/model_records.txt. `make acquire` runs the whole circuit at tt from codes 0/0 and 63/63
+with CAL held for 192 comparator periods, then a 100 MHz burst, and the model from the same
+starts with the parameters of its own model bench run at tt. doc/runs/acquire.txt lists the codes
+that each pass committed, LOCKED and AT_LIMIT, on transistors and in the model.
 
 ## Sequencer verification and flow
 
 The logic bench (benches/logic_tb.sv, run by benches/logic.tcl) puts rtl/sequencer.sv in closed
-loop with the model's plant in Icarus and checks every decision of every window against the
+loop with the model's plant in Icarus and checks every decision of every pass against the
 plant. Each decision must take three comparator periods, load its codes on the falling edge after
-the strobe and settle for 40 ns, move by the scheduled step in the direction of the plant's error,
-and end each phase on the nearer code. HOLD, INTRST, CALSEL, TXCAL and ERMODE are checked at every
-edge, LOCKED and AT_LIMIT may change only at a commit or a reset, READY only at a rising CLK edge,
+the strobe and settle for 40 ns, move by the scheduled step of its pass in the direction of the
+plant's error, and end each phase on the nearer code. HOLD, INTRST, CALSEL, TXCAL and ERMODE are
+checked at every edge (TXCAL toggling, or held through a level phase). At every commit the bench
+rebuilds LOCKED and AT_LIMIT from the decisions it saw, and they may change only there or at a
+reset, READY only at a rising CLK edge,
 and no output may be unknown. While READY is low, CALSEL, TXCAL, ERMODE and HOLD must be low and
 INTRST high. On top of those checks it runs these cases:
 
@@ -300,21 +330,31 @@ INTRST high. On top of those checks it runs these cases:
 |---|---|
 | 1 | locks from codes 8 LSB off in all four directions at -40, 25 and 85 C, each within 64 comparator periods to within 5% of mean monitor current and 1 dB of extinction ratio |
 | 2 | stops CLK with CAL, in the ratio phase, during HOLD and before CAL falls |
-| 3 | resets without CLK, after a window and inside one |
+| 3 | resets without CLK, after a window and inside a repeat pass |
 | 4 | runs two windows with CLK stopped between them, with the laser moved from 25 to 85 C |
 | 5 | cuts windows short at several decisions, which must leave the last completed codes |
 | 6 | places targets 1.3 to 2.7 codes from the start, for the nearer-code choice of each phase |
 | 7 | counts strobes, loads and HOLD periods of one window |
-| 8 | holds a code at 0 and at 63 and shortens a trade near bias code 63, for AT_LIMIT |
+| 8 | holds a code at 0 and at 63 (AT_LIMIT high, LOCKED low) and shortens a trade near bias code 63 |
 | 9 | 40 random targets over temperature, aging, DAC gain and TIA offset, with a fixed seed |
 | 10 | raises SLEEP with CLK running, within the wake count, with CLK stopped and just after a falling edge; READY must fall with SLEEP and rise exactly 80 rising CLK edges after SLEEP falls |
 | 11 | holds CAL high through SLEEP, with CLK running and stopped; no window when READY rises, and the next CAL rising edge starts a window that locks |
 | 12 | raises CAL within the wake count and in standby; no window until CAL falls and rises again with READY high |
 | 13 | raises SLEEP in the power phase, the ratio phase, during HOLD with CLK stopped and after the last strobe; the codes and status of the window before stay, and CALSEL falls at once |
 | 14 | holds SLEEP high through a reset with and without CLK, and lets it fall inside a reset with and without CLK; READY rises 80 edges after SLEEP falls or with the reset release, and a CAL raised in reset starts nothing |
-| 15 | 200 us of standby with CLK stopped after a lock at bias code 0 with AT_LIMIT; codes, LOCKED and AT_LIMIT unchanged, READY after 80 edges |
+| 15 | 200 us of standby with CLK stopped after a pass that ended at bias code 0 with AT_LIMIT; codes, LOCKED and AT_LIMIT unchanged, READY after 80 edges |
+| 16 | cold starts from codes 0/0, 63/63, 0/63 and 63/0 at -40, 25 and 85 C, new and aged by 10%, with CAL held; LOCKED within 192 comparator periods, within the lock limits |
+| 17 | targets beyond the DACs for four passes each; every commit with LOCKED low and AT_LIMIT high |
+| 18 | CAL falling inside a repeat pass, in each of its phases and 1 ns before a commit, and SLEEP in the high-level phase; nothing commits |
+| 19 | 32-code steps of the level phases cut at both code limits for the bias and the modulation, and an 8-trade step of a first pass cut |
+| 20 | 200 random starts over the whole code range, temperature, aging, DAC gain and TIA offset, with a fixed seed and CAL held for 192 periods |
 
-logic.failures counts the failed checks. The reset test (benches/reset_tb.sv) asserts reset at
+logic.failures counts the failed checks. The bench also judges the end state of every window
+against the lock limits (5% of mean monitor current, 1 dB of extinction ratio) on the plant.
+logic.false_locks counts end states outside them with LOCKED high, and logic.missed_locks end
+states within them with LOCKED low. Each of them prints a MISS line, which is not a failed check.
+missed_locks has no row, because a target just beyond a DAC can leave the light within the limits
+while AT_LIMIT is high and LOCKED must stay low. The reset test (benches/reset_tb.sv) asserts reset at
 power-up with CLK and CAL unknown, with CLK running and with CLK stopped (low and
 high), on two sequencers side by side with SLEEP held at 0 and at 1, and counts the output bits
 that are X or Z after it (logic.reset_unknowns).
@@ -349,7 +389,8 @@ from Debian's time package.
 | `make delay` | the burst bench at 100 MHz at tt, ss_cold and ff_hot and at tt over -40, 25 and 85 C, recorded in doc/runs/delay.txt |
 | `make crossed` | the crossed-corner runs and the system bench at ss_hot, recorded in doc/runs/crossed.txt |
 | `make layout-png` | the layout pictures in doc/ |
-| `make model-records` | the model bench at each corner, then DAC linearity and windows from the code ends, recorded in doc/runs/model_records.txt |
+| `make model-records` | the model bench at each corner, then DAC linearity and the passes of each acquisition from the code ends, recorded in doc/runs/model_records.txt |
+| `make acquire` | the whole circuit at tt from codes 0/0 and 63/63 with CAL held for 192 comparator periods, beside the model from the same starts, recorded in doc/runs/acquire.txt (about 15 minutes on three cores, not in CI) |
 | `make ci-time LOG=file` | every bench of every configuration alone through `signoff sim`, timed, with the wall times of the CI run saved in the file, recorded in doc/runs/ci_time.txt |
 | `make plots RUNS=folder` | the datasheet's plots in doc/ from the spec folder of a signoff run (default build/signoff/duiker_beam/spec); `make plot-tools` installs gnuplot-nox first |
 | `bash .ci/run` | what CI runs: installs Tcl and make where missing, builds and runs `make test` with an empty HOME, then prints the CPU time of the run |

@@ -59,8 +59,8 @@ codes, and the sequencer's READY lets BEN and CAL through again once the biases 
 | SLEEP | in | 1.8 V CMOS | standby, high turns every bias off and keeps the codes and status |
 | BIAS_INIT, MOD_INIT | in | 6 bit each | codes loaded at reset |
 | BIAS_CODE, MOD_CODE | out | 6 bit each | codes in use |
-| LOCKED | out | 1 bit | the last completed search finished; changes only when a search commits, cleared by reset |
-| AT_LIMIT | out | 1 bit | a phase of the last completed search ended with a code held at 0 or 63; changes only when a search commits, cleared by reset |
+| LOCKED | out | 1 bit | the last completed pass ended its ratio and trim phases on target; changes only when a pass commits, cleared by reset |
+| AT_LIMIT | out | 1 bit | the ratio or trim phase of the last completed pass ended with a code held at 0 or 63; changes only when a pass commits, cleared by reset |
 | READY | out | 1 bit | the driver is awake; BEN and CAL are ignored while it is low |
 
 ## Operating conditions
@@ -173,13 +173,15 @@ At tt the delay moves by 0.4 ps/C. The rising edge is 0.04 to 0.08 ns slower tha
 
 ## Calibration
 
-A window starts on a CAL rising edge seen while READY is high, with BEN high and CLK running. From the second rising edge of
-CLK the sequencer drives the laser with a 12.5 MHz square wave (TXCAL through the predriver) and
-makes 18 decisions, each in three comparator periods: one data period is integrated while CLK is
-low, the comparator strobes at its end, and the new code loads on the next falling edge and
-settles for 40 ns. The extinction-ratio phase sets ERMODE, which swaps the error on the data's
-low half, so the integrated error is the difference of the two light levels from their
-references instead of their sum.
+A window starts on a CAL rising edge seen while READY is high, with BEN high and CLK running. From
+the second rising edge of CLK the sequencer drives the laser with a 12.5 MHz square wave (TXCAL
+through the predriver) and makes decisions, each in three comparator periods: one data period is
+integrated while CLK is low, the comparator strobes at its end, and the new code loads on the
+next falling edge and settles for 40 ns. The extinction-ratio phase sets ERMODE, which swaps the
+error on the data's low half, so the integrated error is the difference of the two light levels
+from their references instead of their sum.
+
+The decisions run in passes. The first pass of a window searches from the codes in use:
 
 | Phase | Decisions | Moves |
 |---|---|---|
@@ -191,15 +193,41 @@ A nearer-code choice moves one more LSB (or trade) the way the last decision ask
 period at each of the two codes with the integrator held (HOLD) in the comparator period between
 them, and keeps the code that the sign of the sum favours.
 
+Every completed pass commits its codes and writes LOCKED and AT_LIMIT. LOCKED is set when the
+ratio and trim phases each saw decisions of both signs and each nearer-code choice could move,
+so both ended next to their targets. The power phase does not count, because the trim takes up
+what it leaves. AT_LIMIT is set when the ratio or trim phase ended with a code held at 0 or 63
+and would have moved further, so the target lies beyond a DAC.
+
+| LOCKED | AT_LIMIT | After the last completed pass |
+|---|---|---|
+| 1 | 0 | on target; no further pass runs while CAL stays high |
+| 0 | 1 | the laser needs more current than a DAC gives at this temperature and aging |
+| 0 | 0 | off target, or no pass since reset |
+
+While CAL stays high after a pass without LOCKED, a repeat pass starts from the committed codes.
+It first sets the bias against the low light level alone, with TXCAL held low, and then the
+modulation against the high level alone, with TXCAL held high and the bias unchanged. Far from the
+lock point a decision over both levels saturates the TIA and the integrator, while one level
+held for a whole decision cannot. Short ratio and trim phases then end the pass as in the first
+one.
+
+| Phase of a repeat pass | Decisions | Moves |
+|---|---|---|
+| Low level | 6 | bias by 32, 16, 8, 4, 2, 1 |
+| High level | 6 | modulation by 32, 16, 8, 4, 2, 1 |
+| Extinction ratio | 5 | trades by 4, 2, 1, then a nearer-code choice |
+| Final bias trim | 5 | bias by 4, 2, 1, then a nearer-code choice |
+
 | Event | Time after CAL rises |
 |---|---|
 | First code load | 4.5 to 5.5 comparator periods, by the phase of CAL to CLK |
-| Search ends, codes committed, LOCKED set | 55.5 to 56.5 comparator periods (56.25 periods, 2.25 us, in the system bench) |
-| CAL may fall | once LOCKED is high; the benches hold it for 64 periods |
+| First pass commits | 55.5 to 56.5 comparator periods (56.25 periods, 2.25 us, in the system bench) |
+| Repeat passes commit | 66 comparator periods after the pass before (122 and 188 periods) |
+| CAL may fall | once LOCKED is high; the lock rows hold it for 64 periods |
 
-The committed codes drive the DACs whenever no search runs. A window cut short by CAL falling or
-by SLEEP keeps the codes of the last completed search and their status, because LOCKED and
-AT_LIMIT change only when a search commits.
+The committed codes drive the DACs whenever no pass runs. A pass cut short by CAL falling or by
+SLEEP commits nothing, so the codes and status of the last completed pass stay.
 
 ## Application notes
 
@@ -232,24 +260,23 @@ at 25 MHz). BEN may stay high through the wake: burst_ctl takes it only while RE
 the laser stays dark and the first burst starts at READY, within 1.40 ns. A CAL held high
 through standby starts no window. Take it low and raise it again after READY to calibrate.
 
-### Calibration windows and cold start
-A window from codes within the search's reach (31 bias codes, then 15 trades, then 7 bias codes)
-locks in one window. The model swept the laser from -40 to 85 C in 5 C steps with one window per
-step, new and aged by 10%, and stayed within 0.04 dB of power and 0.37 dB of extinction ratio.
-From reset codes far from the lock point a window ends off target without AT_LIMIT, so the host
-must run windows until the codes stop moving. From both codes at 0 or at 63 the model needed:
+### Cold start and recalibration
+From codes within the first pass's reach (31 bias codes, then 15 trades, then 7 bias codes) a
+window locks in its first pass. The model swept the laser from -40 to 85 C in 5 C steps with one
+window per step, new and aged by 10%, and stayed within @POWER_DEV@ dB of power and @ER_DEV@ dB of
+extinction ratio.
 
-| Start | -40 C | 25 C | 85 C |
-|---|---|---|---|
-| codes 0 | 3 | 3 | 4 |
-| codes 63 | 3 | 2 | 1 (2 at ff_hot) |
+From any other codes, hold CAL high until LOCKED rises. From both codes at 0 or 63, and from
+each code at one end, at -40, 25 and 85 C, new and aged by 10%, the model locked within
+@ACQ_PERIODS@ comparator periods at every corner (at most 188, 7.5 us, with the first pass and
+two repeat passes), with end states within @ACQ_MON@% of mean monitor current and @ACQ_ER@ dB of
+extinction ratio. On transistors at tt, a cold start from codes 0/0 and from 63/63 locked in
+its second pass, after 122 periods (doc/runs/acquire.txt). Loading BIAS_INIT and MOD_INIT near
+the expected lock point (codes 38 and 41 at 25 C and tt) makes the first pass lock.
 
-These are the windows until the mean monitor current is within 5% and the extinction ratio
-within 1 dB, with each corner's block parameters (doc/runs/model_records.txt, `make model-records`
-at commit 1f8c37a, whose circuits and sequencer equal those of 59a7b54). Loading BIAS_INIT and
-MOD_INIT near the expected lock point (codes 38 and 41 at 25 C and tt) saves them.
-AT_LIMIT is set when a phase keeps a code at 0 or 63 and would have moved further. The laser is
-then outside what the DACs can serve, at that temperature and aging.
+A window that ends with AT_LIMIT high keeps running passes while CAL is high, and the light
+follows the code at the DAC's end. The laser is then outside what the DACs can serve at that
+temperature and aging.
 
 ## Layout
 

@@ -1,0 +1,56 @@
+# Acquisition from any code
+
+## Failure
+LOCKED used to say only that a search had completed. The whole circuit at tt from codes 0/0 ended
+its window at bias 30 and modulation 5 with LOCKED high and AT_LIMIT low, and the 100 MHz burst
+after it was 79.7% short of 4 mW. A host could not tell that window from a good one.
+
+## LOCKED and repeat passes
+LOCKED now rises at the commit of a pass only when its ratio and trim phases each saw decisions of
+both signs and each switch could move. The power phase is left out, because at 85 C from 8 LSB
+low it ends at 63 with every decision low and the trim still recovers. AT_LIMIT is set when the
+ratio or trim phase ends with a code held at 0 or 63, so the target lies beyond a DAC. While CAL
+stays high after a pass without LOCKED, another pass starts from the committed codes. The first
+pass keeps the 56-period schedule of the lock rows.
+
+Every case of the lock rows shows LOCKED at the 64th period on transistors, at tt, ss_cold and
+ff_hot from codes 8 LSB high and low (system bench runs of the work tree before this commit).
+
+## Repeat passes with wide steps
+The plan gave repeat passes the first pass's phases with first steps of 32 codes and 16 trades.
+The whole circuit at tt from 0/0, with CAL held for 192 periods, committed 30/5, 24/26 and 34/42
+and never locked: the last trim needed 12 codes and reaches 8. The model with the detection
+chain's saturation (below) committed the same three passes. With the block parameters of each
+corner's model bench, the worst of the 24 cold starts (codes 0/0, 63/63, 0/63 and 63/0 at -40,
+25 and 85 C, new and aged by 10%) then needed four passes:
+
+| Repeat pass (power, ratio, trim first steps) | Worst periods to LOCKED | End states off the lock limits with LOCKED high |
+|---|---|---|
+| 32 codes, 16 trades, 4 codes | 237 | 1 (ss_cold parameters, 1.02 dB) |
+| 32 codes, 16 trades, 8 codes | 246 to 309 | 1 to 2 |
+| 32 codes, 32 trades, 8 or 16 codes | 255 to 264 | 2 to 3 |
+| ratio phase moving the modulation alone | 237 to 400 | up to 16 |
+| halves of every repeat decision in a fixed order | 237 to 372 | up to 5 |
+
+## Cause
+Far from the lock point one data level is far from its reference while the other is near its
+own or on the other side. TOUT then clips near +830 and -760 mV, the integrator clips near +1.7
+and -1.38 V, and the integrator keeps about half of its charge from one CLK-low half to the next
+(the model bench's block runs). A decision that sums a high and a low half therefore follows the
+half that is integrated second and the one that clips less, not the sum. Trades that take the
+bias under the laser's threshold make every ratio decision of this kind, so each pass gained
+only 15 to 21 modulation codes, and the 2:1 trades left the bias of a corrupted power phase in
+place for the trim.
+
+## Fix
+A repeat pass first sets the bias against the low level alone (TXCAL held low for both halves,
+steps 32 to 1) and then the modulation against the high level alone (TXCAL held high, the bias
+unchanged, steps 32 to 1). One level held through a decision gives both halves the same sign, so
+the decision is right however the chain clips. The low level's target does not depend on the
+modulation, so the two searches land near the lock point, and the ratio phase (4, 2, 1 trades)
+and the trim (4, 2, 1 codes) then end it with chopped decisions and the LOCKED rule of the first
+pass. A repeat pass takes 22 decisions and 66 periods, so a first pass and two repeat passes fit
+in 188 of the 192 periods.
+
+The offsets of the TIA and the gm stage are not chopped while a level is held. They move the
+level searches by about a bias code, which the ratio phase and the trim take up.
