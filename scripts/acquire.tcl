@@ -119,8 +119,8 @@ foreach start $starts {
     set model_passes 0
     foreach line [split $output \n] {
         if {[regexp {^pass .* pass (\d+) periods\s+(\S+) bias\s+(\d+) mod\s+(\d+) locked (\d) at_limit (\d)$} \
-                $line -> pass periods pass_bias pass_mod locked at_limit]} {
-            puts $record [acquire::line model [dict create pass $pass periods $periods bias $pass_bias \
+                $line -> pass pass_periods pass_bias pass_mod locked at_limit]} {
+            puts $record [acquire::line model [dict create pass $pass periods $pass_periods bias $pass_bias \
                 mod $pass_mod locked $locked at_limit $at_limit]]
             incr model_passes
         } elseif {[regexp {^after .* periods (\d+) bias\s+(\d+) mod\s+(\d+) locked (\d) at_limit (\d) monitor_pct\s+(\S+) er_db\s+(\S+)$} \

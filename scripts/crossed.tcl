@@ -71,6 +71,12 @@ min = -1
 max = 1
 at = {code_offset = [-8, 8]}
 unit = "dB"
+
+[[spec]]
+name = "lock_flag"
+figure = "system.locked"
+min = 1
+at = {code_offset = [-8, 8]}
 }
 file mkdir [file join $tree build crossed]
 set system_config [file join build crossed system.toml]

@@ -90,10 +90,12 @@ The sequencer's rows are taken once, because no analog corner bears on them:
 | Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.644 / 0.127 | at least 0 |
 | Leakage at ff, 100 C, 1.95 V (uA) | 4.01 | no row |
 
-The four planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
+The five planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
 reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
 its units fails stability_er, dac6's standby pull-down drawn on the reference diode's gate instead
-of the output fails standby_current, and a power-phase step that is not halved fails logic_bench.
+of the output fails standby_current, the two first steps of the ratio phase swapped between the
+first and the repeat passes fail logic_bench, and LOCKED set at every commit fails
+logic_false_locks.
 The layout fault of signoff/bias_stage.toml fails its LVS.
 
 The burst bench holds the modulation code at 40, which gave 7.91, 7.77 and 7.98 mA of modulation

@@ -103,7 +103,7 @@ names another run.
 | **Output** | | | | | | |
 | Bias DAC full scale | code 63, OUT at 1.5 V | 3.09 | 3.16 | 3.20 | mA | Ext, dac bench |
 | Modulation DAC full scale | code 63, data high, OUT at 1.5 V | 12.35 | 12.62 | 12.78 | mA | Ext, dac bench |
-| Bias DAC step | end points, into the laser | 48.99 | 50.20 | 50.92 | uA | Model records |
+| Bias DAC step | end points, into the laser | 48.99 | 50.20 | 50.91 | uA | Model records |
 | Modulation DAC step | end points, into the laser | 195.2 | 199.8 | 202.7 | uA | Model records |
 | Integral nonlinearity, bias / modulation | end points, largest magnitude | | 0.16 / 0.15 | 0.29 / 0.26 | LSB | Model records |
 | Differential nonlinearity, bias / modulation | largest magnitude | | 0.12 / 0.12 | 0.18 / 0.17 | LSB | Model records |
@@ -151,10 +151,9 @@ names another run.
 
 The typical lock figures give both starts (8 LSB high / 8 LSB low). Min and max of a row are the
 extremes over the corners, so a typical value can equal one of them. The rows marked Model records
-come from `make model-records` at commit 1f8c37a (doc/runs/model_records.txt), whose circuits and
-sequencer equal those of 59a7b54. They are the model's DAC tables, which the model bench
-simulates through the output stages into the laser at each corner. The DACs have since gained
-only their standby switches, which are off while the driver is awake.
+come from `make model-records` at commit 1abb72d (doc/runs/model_records.txt). They are the
+model's DAC tables, which the model bench simulates through the output stages into the laser at
+each corner.
 
 ### Data-to-light delay
 An iToF system calibrates its phase offset against the delay from the data's differential zero

@@ -27,5 +27,5 @@ at most 0.37 dB of extinction-ratio error (logic bench log of the CI run of d89e
 
 ## Still open
 A target beyond the search's reach from the window's start (31 codes in the power phase, 15
-trades, then 7 codes in the trim) ends the window off target with AT_LIMIT low. A cold start
-therefore takes more than one window (doc/runs/model_records.txt counts them).
+trades, then 7 codes in the trim) ends the window off target with AT_LIMIT low. Repeat passes
+and a LOCKED that is set only on target later took this over (doc/notes/acquisition-passes.md).
