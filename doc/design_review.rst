@@ -466,4 +466,15 @@ plan's repeat passes do not converge in time once the model follows the transist
        alone and the modulation against the high level alone, with TXCAL held, before short
        ratio and trim phases.
      - rows acquire_periods, acquire_monitor and acquire_er at every corner; ``make acquire``
+   * - A2
+     - The model's detection chain was linear and unbounded, so far from the lock point it did
+       not follow the transistors: from codes 0/0 at tt its first window ended at 8/16 and the
+       transistors' at 30/5.
+     - serious
+     - The model bench measures TOUT's clips, the integrator's gain, clips and the share of its
+       charge kept from one half to the next at each corner, and the model's chain uses them. It
+       now commits the transistors' codes in both passes from 0/0 and 63/63 at tt. The loss
+       between halves also weighs the nearer-code choices, so the model's extinction-ratio
+       deviation over temperature rose from 0.35 to 0.37 dB to about 0.6 to 0.7 dB.
+     - ``make acquire`` (doc/runs/acquire.txt), rows stability_er and model_agreement
 

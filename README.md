@@ -30,7 +30,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit a6d82b3, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit a0272bc, which ran
 `signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
 output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
 layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
@@ -44,13 +44,17 @@ rows come from the real-number model with block parameters simulated at the same
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
 | Fall, 80 to 20% (ns) | 0.21 | 0.20 | 0.22 | at most 1.5 |
 | Supply current, VDD and VDDIO, 100 MHz (mA) | 1.75 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.07 / -0.07 | -0.54 / -0.53 | within 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.07 / -0.07 | -0.53 / -0.53 | within 5 |
 | Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
 | Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.13 | within 5 |
 | Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.70 | -0.13 / -0.13 | 0.09 / -0.35 | within 1 (project row) |
-| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.023 | 0.033 | 0.031 | at most 0.5 |
-| Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.35 | 0.35 | 0.37 | at most 1.5 (stretch 1) |
-| Model against transistors, locked mean monitor current (%) | 0.15 | -0.10 | 0.31 | within 3 |
+| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.042 | 0.052 | 0.048 | at most 0.5 |
+| Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.60 | 0.61 | 0.71 | at most 1.5 (stretch 1) |
+| Model against transistors, locked mean monitor current (%) | 0.16 | -0.10 | 0.31 | within 3 |
+| LOCKED after 64 periods, codes 8 LSB high / low | high / high | high / high | high / high | high (project row) |
+| Comparator periods from CAL to LOCKED, worst of 24 starts at the code ends, model | 122.33 | 122.33 | 122.33 | at most 192 (project row) |
+| Mean monitor error at the end of those acquisitions, largest (%), model | 0.80 | -1.00 | 1.01 | within 5 (project row) |
+| Extinction ratio less 10 dB at the end of those acquisitions, largest (dB), model | -0.27 | -0.30 | 0.41 | within 1 (project row) |
 | TIA phase margin (deg) | 78.3 | 85.3 | 71.6 | at least 45 |
 | TIA closed-loop bandwidth (MHz) | 53.4 | 49.4 | 53.2 | at least 30 (project row) |
 | Bias start-up, supplies at 90% to all bias currents within 2% (us) | 0.90 | 1.21 | 0.67 | at most 10 |
@@ -84,11 +88,13 @@ The sequencer's rows are taken once, because no analog corner bears on them:
 | Row | Figure | Limit |
 |---|---|---|
 | Logic bench, failed checks | 0 | 0 |
+| Logic bench, end states outside the lock limits with LOCKED high | 0 | 0 (project row) |
+| Logic bench, end states within the lock limits with LOCKED low | 7 | no row |
 | Reset test, output bits X or Z after reset | 0 | 0 |
 | Routing DRC and antenna violations after the stock flow | 0 | 0 |
-| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 2.433 / 0.470 | at least 0 |
-| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.644 / 0.127 | at least 0 |
-| Leakage at ff, 100 C, 1.95 V (uA) | 4.01 | no row |
+| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.108 / 0.659 | at least 0 |
+| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.296 / 0.130 | at least 0 |
+| Leakage at ff, 100 C, 1.95 V (uA) | 4.64 | no row |
 
 The five planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
 reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
@@ -143,7 +149,7 @@ same order on a smaller scale. OUT, OUTB and VSS carry at least 1 um of metal a 
 
 The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py), which also
 renders the sequencer from the stock flow's GDS. In the CI run above the flow placed the
-sequencer's 721 cells on a 126.0 x 125.1 um die (6,354 um2 of cells and taps, 48% of the core).
+sequencer's 855 cells on a 126.0 x 125.1 um die (6,619 um2 of cells and taps, 50% of the core).
 
 Schematic against layout, burst bench, the two output stages' schematics without wire loads
 against their extractions:
@@ -221,7 +227,7 @@ current is the host's and is not counted in the standby row.
 READY is made in the sequencer by counting CLK. It falls at once when SLEEP rises and rises on
 the 80th rising CLK edge after SLEEP falls (3.2 us at 25 MHz, one edge later if SLEEP's release
 meets the first edge), and with the reset release when the sequencer is reset with SLEEP low.
-The count is about twice the longest wake simulated (1.64 us at ss_cold).
+The count is about twice the longest wake simulated (1.72 us at the crossed corner ff_hot_lowv).
 burst_ctl passes BEN only while READY is high, and a calibration window starts only on a CAL
 rising edge seen while READY is high. The host must therefore:
 

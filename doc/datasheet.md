@@ -13,10 +13,10 @@ polarity by the transmitted data in the extinction-ratio phase.
 - Burst-on within 1.54 ns and burst-off within 1.14 ns at every corner, at data rates from 20 to
   200 MHz
 - Output current held to within 1.1% down to 0.8 V at the pin
-- 4 mW of mean light at 10 dB of extinction ratio, held within 0.04 dB and 0.37 dB from -40 to
+- 4 mW of mean light at 10 dB of extinction ratio, held within 0.05 dB and 0.71 dB from -40 to
   85 C with 10% of slope aging (model)
 - Standby with SLEEP at most 7.1 uA from the core, output and laser supplies, with the codes
-  kept and a wake of at most 1.64 us
+  kept and a wake of at most 1.72 us
 - 1.8 V core, 3.0 to 3.6 V output cascodes, -40 to 85 C
 
 ## Block diagram
@@ -95,7 +95,7 @@ Minimum and maximum are taken over three corners, and typical is tt:
 The source column says where each figure comes from. Ext is the whole circuit with the two
 output stages simulated from their extracted layouts and the other blocks from their schematics,
 Sch is the schematic alone, and Model is the real-number model with block parameters of the same
-corner. Every figure comes from `bash .ci/run` on a clean clone of commit a6d82b3 unless its row
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit a0272bc unless its row
 names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -127,7 +127,7 @@ names another run.
 | Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
 | Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.90 | 10.60 | mA | Ext, burst bench |
 | Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
-| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.01 | uA | flow |
+| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.64 | uA | flow |
 | **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
 | Wake time | every bias current within 2% of its final value | 1.28 | 1.48 | 1.71 | us | Ext, wake bench |
 | READY | after SLEEP falls, on the 80th rising CLK edge at 25 MHz | 3.16 | | 3.24 | us | Logic bench |
@@ -135,15 +135,19 @@ names another run.
 | Largest laser current during the wake | against the settled high level | 100.4 | 100.5 | 101.8 | % | Ext, wake bench |
 | Burst-on from READY | first high half-period | 1.05 | 1.21 | 1.42 | ns | Ext, wake bench |
 | **Calibration** | | | | | | |
-| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.54 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
+| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.53 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
+| LOCKED after a window | as above | high | high | high | | Ext, system bench |
 | Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
 | Burst power after a window, against 4 mW | from codes 8 LSB high | -1.13 | -0.49 | -0.49 | % | Ext, system bench |
 | Extinction ratio of the 100 MHz burst less 10 dB | after a window from codes 8 LSB high and low | -0.70 | -0.22 / -0.70 | 0.09 | dB | Ext, system bench |
 | Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.84 | | 1.77 | % | Ext, offset bench |
 | Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.22 | | 0.15 | dB | Ext, offset bench |
-| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.023 | 0.033 | dB | Model |
-| Extinction ratio over temperature | as above, largest deviation from 10 dB | | 0.35 | 0.37 | dB | Model |
-| Model against transistors | mean monitor current at the model's locked codes | -0.10 | 0.15 | 0.31 | % | Model and Ext |
+| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.042 | 0.052 | dB | Model |
+| Extinction ratio over temperature | as above, largest deviation from 10 dB | | 0.60 | 0.71 | dB | Model |
+| Model against transistors | mean monitor current at the model's locked codes | -0.10 | 0.16 | 0.31 | % | Model and Ext |
+| Cold start, CAL rising to LOCKED | from codes 0/0, 63/63, 0/63 and 63/0, -40 to 85 C, aged by 0 and 10% | | 122.3 | 122.3 | comparator periods | Model |
+| Mean monitor current error after a cold start | as above, largest magnitude | -1.00 | 0.80 | 1.01 | % | Model |
+| Extinction ratio less 10 dB after a cold start | as above, largest magnitude | -0.30 | -0.27 | 0.41 | dB | Model |
 | **Monitor TIA** | | | | | | |
 | Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.3 | deg | Sch, tia bench |
 | Closed-loop bandwidth | 2 pF photodiode | 49.4 | 53.4 | 53.4 | MHz | Sch, tia bench |
@@ -249,26 +253,26 @@ Raise SLEEP whenever the laser stays dark for longer than a few microseconds, fo
 between frames. Every bias branch turns off, the output-stage mirror gates and VCASN are pulled
 to VSS, and BIAS_CODE, MOD_CODE, LOCKED and AT_LIMIT are kept, so the next frame needs no new
 calibration. The standby current of the analog blocks from VDD, VDDIO and the laser supply is at
-most 7.1 uA at the three corners (ff_hot), and the sequencer's leakage adds at most 4.0 uA (ff,
-100 C and 1.95 V), 11.1 uA in all. The host's 10 uA into IREF flows on in standby, so that
+most 7.1 uA at the three corners (ff_hot), and the sequencer's leakage adds at most 4.6 uA (ff,
+100 C and 1.95 V), 11.7 uA in all. The host's 10 uA into IREF flows on in standby, so that
 nothing on the IREF line recharges at wake.
 
 To wake the driver, lower SLEEP with CLK running. The biases are within 2% of their final values
-after at most 1.64 us, and READY rises on the 80th rising CLK edge after SLEEP falls (3.2 us
+after at most 1.72 us, and READY rises on the 80th rising CLK edge after SLEEP falls (3.2 us
 at 25 MHz). BEN may stay high through the wake: burst_ctl takes it only while READY is high, so
-the laser stays dark and the first burst starts at READY, within 1.40 ns. A CAL held high
+the laser stays dark and the first burst starts at READY, within 1.42 ns. A CAL held high
 through standby starts no window. Take it low and raise it again after READY to calibrate.
 
 ### Cold start and recalibration
 From codes within the first pass's reach (31 bias codes, then 15 trades, then 7 bias codes) a
 window locks in its first pass. The model swept the laser from -40 to 85 C in 5 C steps with one
-window per step, new and aged by 10%, and stayed within @POWER_DEV@ dB of power and @ER_DEV@ dB of
+window per step, new and aged by 10%, and stayed within 0.052 dB of power and 0.71 dB of
 extinction ratio.
 
 From any other codes, hold CAL high until LOCKED rises. From both codes at 0 or 63, and from
 each code at one end, at -40, 25 and 85 C, new and aged by 10%, the model locked within
-@ACQ_PERIODS@ comparator periods at every corner (at most 188, 7.5 us, with the first pass and
-two repeat passes), with end states within @ACQ_MON@% of mean monitor current and @ACQ_ER@ dB of
+122.3 comparator periods at every corner (at most 188, 7.5 us, with the first pass and
+two repeat passes), with end states within 1.01% of mean monitor current and 0.41 dB of
 extinction ratio. On transistors at tt, a cold start from codes 0/0 and from 63/63 locked in
 its second pass, after 122 periods (doc/runs/acquire.txt). Loading BIAS_INIT and MOD_INIT near
 the expected lock point (codes 38 and 41 at 25 C and tt) makes the first pass lock.
@@ -287,7 +291,7 @@ routed by the stock OpenROAD flow for sky130hd (flow/).
 |---|---|---|---|
 | mod_stage | 559.1 x 133.0 | 74,383 | mostly the 100 pF on VCASN in two MIM banks |
 | bias_stage | 34.2 x 57.0 | 1,949 | |
-| sequencer | 126.0 x 125.1 | 15,765 | 721 cells after synthesis, 6,354 um2 placed at 48% of the core, no routing or antenna violation, worst setup slack 2.43 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
+| sequencer | 126.0 x 125.1 | 15,765 | 855 cells after synthesis, 6,619 um2 of cells and taps at 50% of the core after floorplan, no routing or antenna violation, worst setup slack 1.11 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
 
 The output stages' pictures are made from `make layout` by `make layout-png`, and the
 sequencer's from the GDS of the flow run in the CI run above.

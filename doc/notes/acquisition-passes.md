@@ -54,3 +54,13 @@ in 188 of the 192 periods.
 
 The offsets of the TIA and the gm stage are not chopped while a level is held. They move the
 level searches by about a bias code, which the ratio phase and the trim take up.
+
+## Results
+On transistors at tt, `make acquire` at a0272bc locked from 0/0 and from 63/63 in the second pass,
+after 122.25 periods, at 38/41 and 37/41, and the model committed the same codes in both passes
+(doc/runs/acquire.txt). A run of the system bench at ss_cold from 63/63 with CAL held for 192
+periods, at the same tree, committed 33/58 and then 32/36 with LOCKED. The model at the ss_cold
+parameters commits 37/56 and then the same 32/36 (doc/runs/model_records.txt). The first passes
+differ there. The model leaves out two effects of the TIA that may account for it: its recovery in
+the half after a clipped one, which is not monotonic in the size of the step, and the fold-back
+of TOUT beyond about 160 uA of net input current, where the TIA lets go of MON.
