@@ -56,6 +56,11 @@ module sequencer (
     smaller = (first < second) ? first : second;
   endfunction
 
+  // One step down or up, cut at the code limit
+  function automatic [5:0] stepped(input [5:0] code, input [5:0] step, input down);
+    stepped = down ? code - smaller(step, code) : code + smaller(step, CODE_MAX - code);
+  endfunction
+
   // RESET RELEASE
   reg reset_meta;
   reg released;
@@ -222,6 +227,7 @@ module sequencer (
   always_comb begin
     bias_moved = bias_working;
     mod_moved  = mod_working;
+    amount     = 6'd0;
 
     if (phase == PHASE_RATIO) begin
       if (high) begin
@@ -234,23 +240,12 @@ module sequencer (
         bias_moved = bias_working - (amount << 1);
       end
     end else if (phase == PHASE_HIGH) begin
-      if (high) begin
-        amount    = smaller(step, mod_working);
-        mod_moved = mod_working - amount;
-      end else begin
-        amount    = smaller(step, CODE_MAX - mod_working);
-        mod_moved = mod_working + amount;
-      end
+      mod_moved = stepped(mod_working, step, high);
     end else begin
-      if (high) begin
-        amount     = smaller(step, bias_working);
-        bias_moved = bias_working - amount;
-      end else begin
-        amount     = smaller(step, CODE_MAX - bias_working);
-        bias_moved = bias_working + amount;
-      end
+      bias_moved = stepped(bias_working, step, high);
     end
   end
+
   // NEARER-CODE CHOICE
   // The last step leaves the code within one LSB (one trade) of the target, so the switch moves
   // one more the way its own decision asks and the two codes compared lie either side of the

@@ -414,11 +414,13 @@ run must stay within 200 CPU minutes. `make test` runs the four configurations s
 one with the most benches takes every core and each other a quarter of them, so the cores stay
 busy while the largest one finishes its longest runs. The clean-clone run of a6d82b3 took
 19 min 45 s of wall time on 8 cores and 131.8 CPU minutes (130.1 user, 1.7 system), against 61
-minutes and 307 CPU minutes for 901e84f, and a second clean-clone run, of 4095141 with the same
-benches, took 22 min 3 s and 142.8 CPU minutes. doc/runs/ci_time.txt, from `make ci-time`, holds the CPU of
-every bench over its corners and samples beside the same measurement of 901e84f, and the wall
-time of each configuration and stage of that run. A new bench or drawn block is planned against
-it (doc/notes/ci-time.md).
+minutes and 307 CPU minutes for 901e84f. With repeat passes, the model's chain runs and
+acquisitions and the larger logic bench, the clean-clone run of a0272bc took 22 min 39 s and
+126.9 CPU minutes (125.1 user, 1.8 system) with `make acquire` running beside it.
+doc/runs/ci_time.txt, from `make ci-time` on 33644a9, holds the CPU of every bench over its
+corners and samples (138.3 CPU minutes in all, each bench timed alone) and the wall time of each
+configuration and stage of the run of a0272bc. A new bench or drawn block is planned against it
+(doc/notes/ci-time.md).
 
 ## Files
 

@@ -211,9 +211,9 @@ and would have moved further, so the target lies beyond a DAC.
 While CAL stays high after a pass without LOCKED, a repeat pass starts from the committed codes.
 It first sets the bias against the low light level alone, with TXCAL held low, and then the
 modulation against the high level alone, with TXCAL held high and the bias unchanged. Far from the
-lock point a decision over both levels saturates the TIA and the integrator, while one level
-held for a whole decision cannot. Short ratio and trim phases then end the pass as in the first
-one.
+lock point a decision over both levels saturates the TIA and the integrator and follows the order
+of its two halves, while a decision with one level held through both halves has the right sign
+however the chain clips. Short ratio and trim phases then end the pass as in the first one.
 
 | Phase of a repeat pass | Decisions | Moves |
 |---|---|---|
@@ -264,21 +264,22 @@ the laser stays dark and the first burst starts at READY, within 1.42 ns. A CAL 
 through standby starts no window. Take it low and raise it again after READY to calibrate.
 
 ### Cold start and recalibration
-From codes within the first pass's reach (31 bias codes, then 15 trades, then 7 bias codes) a
-window locks in its first pass. The model swept the laser from -40 to 85 C in 5 C steps with one
-window per step, new and aged by 10%, and stayed within 0.052 dB of power and 0.71 dB of
-extinction ratio.
+From codes up to 8 LSB from the lock point a window locks in its first pass, in the lock rows on
+transistors and in every such case of the logic bench. The model swept the laser from -40 to 85 C
+in 5 C steps with one window per step, new and aged by 10%, and stayed within 0.052 dB of power
+and 0.71 dB of extinction ratio.
 
-From any other codes, hold CAL high until LOCKED rises. From both codes at 0 or 63, and from
-each code at one end, at -40, 25 and 85 C, new and aged by 10%, the model locked within
-122.3 comparator periods at every corner (at most 188, 7.5 us, with the first pass and
-two repeat passes), with end states within 1.01% of mean monitor current and 0.41 dB of
-extinction ratio. On transistors at tt, a cold start from codes 0/0 and from 63/63 locked in
-its second pass, after 122 periods (doc/runs/acquire.txt). Loading BIAS_INIT and MOD_INIT near
-the expected lock point (codes 38 and 41 at 25 C and tt) makes the first pass lock.
+From any other codes, hold CAL high until LOCKED rises. From both codes at 0 or 63, and from each
+code at one end, at -40, 25 and 85 C, new and aged by 10%, the model locked by its second pass, at
+most 122.3 comparator periods (4.9 us) after CAL rose, at every corner, with end states within
+1.01% of mean monitor current and 0.41 dB of extinction ratio. A first pass and two repeat passes
+take 188 periods (7.5 us). On transistors at tt, a cold start from codes 0/0 and from 63/63
+locked in its second pass, 122.25 periods after CAL rose (doc/runs/acquire.txt). Loading
+BIAS_INIT and MOD_INIT near the expected lock point (codes 38 and 41 at 25 C and tt) lets the
+first pass lock.
 
-A window that ends with AT_LIMIT high keeps running passes while CAL is high, and the light
-follows the code at the DAC's end. The laser is then outside what the DACs can serve at that
+After a pass with AT_LIMIT high, passes go on while CAL is high, and the light stays where the
+code at the DAC's end puts it. The laser is then outside what the DACs can serve at that
 temperature and aging.
 
 ## Layout

@@ -7,7 +7,8 @@ at 120 minutes, so a run must stay within 200 CPU minutes, and within 160 before
 blocks are drawn.
 
 ## Where the time went
-`make ci-time` on 901e84f (doc/runs/ci_time.txt, before columns, 304.6 CPU minutes in all) gave
+`make ci-time` on 901e84f (the before columns of doc/runs/ci_time.txt as committed in 853044b,
+304.6 CPU minutes in all) gave
 these benches the most CPU, faults included:
 
 | Bench | Runs | CPU (min) | Cause |
@@ -69,7 +70,8 @@ of wall time on 8 cores and 131.8 CPU minutes, against 61 minutes and 307 CPU mi
 CPU minutes, and its figures differed from the first by at most 0.008% on lock_mean and function
 and 0.0004 us or ns on the other rows, as the system bench is not exact from run to run.
 `make ci-time` on d2feff4, whose benches equal those of a6d82b3, gave 137.7 CPU minutes
-bench by bench against 304.6 for 901e84f measured the same way (doc/runs/ci_time.txt):
+bench by bench against 304.6 for 901e84f measured the same way (doc/runs/ci_time.txt as committed
+in 853044b):
 
 | Bench | CPU before (min) | CPU after (min) |
 |---|---|---|
@@ -87,3 +89,13 @@ three corners on d2feff4 with less load beside it, and 209 s here), so the figur
 and not with a single quiet run. The burst bench's cut does not show at this load; alone at
 tt its three runs fell from 239 to 167 s (the same two trees). The 62 CPU minutes left below 200 are for the blocks
 still to be drawn.
+
+## After acquisition
+Repeat passes, the model bench's chain runs and acquisitions, the larger logic bench and a fifth
+planted fault came next. `make ci-time` on 33644a9 (doc/runs/ci_time.txt, one simulation a job
+and eight jobs side by side) gave 138.3 CPU minutes in all. The model bench rose to 4.8 CPU minutes
+at three corners (a second agreement run where the two locks now differ, and the block runs for
+TOUT and the integrator), the logic bench to 0.3, the flow to 11.9 with a sequencer of 855 cells
+instead of 721, and the estimated faults to 10.0. The clean-clone run of a0272bc took 126.9 CPU
+minutes and 22 min 39 s of wall time, with `make acquire` running beside it on three cores.
+
