@@ -30,7 +30,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit a0272bc, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit 6041961, which ran
 `signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
 output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
 layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
@@ -44,7 +44,7 @@ rows come from the real-number model with block parameters simulated at the same
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
 | Fall, 80 to 20% (ns) | 0.21 | 0.20 | 0.22 | at most 1.5 |
 | Supply current, VDD and VDDIO, 100 MHz (mA) | 1.75 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.07 / -0.07 | -0.53 / -0.53 | within 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.07 / -0.07 | -0.52 / -0.52 | within 5 |
 | Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
 | Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.13 | within 5 |
 | Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.70 | -0.13 / -0.13 | 0.09 / -0.35 | within 1 (project row) |
@@ -92,9 +92,9 @@ The sequencer's rows are taken once, because no analog corner bears on them:
 | Logic bench, end states within the lock limits with LOCKED low | 7 | no row |
 | Reset test, output bits X or Z after reset | 0 | 0 |
 | Routing DRC and antenna violations after the stock flow | 0 | 0 |
-| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.108 / 0.659 | at least 0 |
-| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.296 / 0.130 | at least 0 |
-| Leakage at ff, 100 C, 1.95 V (uA) | 4.64 | no row |
+| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.277 / 0.650 | at least 0 |
+| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.407 / 0.127 | at least 0 |
+| Leakage at ff, 100 C, 1.95 V (uA) | 4.65 | no row |
 
 The five planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
 reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
@@ -149,7 +149,7 @@ same order on a smaller scale. OUT, OUTB and VSS carry at least 1 um of metal a 
 
 The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py), which also
 renders the sequencer from the stock flow's GDS. In the CI run above the flow placed the
-sequencer's 855 cells on a 126.0 x 125.1 um die (6,619 um2 of cells and taps, 50% of the core).
+sequencer's 866 cells on a 126.0 x 125.1 um die (6,613 um2 of cells and taps, 50% of the core).
 
 Schematic against layout, burst bench, the two output stages' schematics without wire loads
 against their extractions:
@@ -416,7 +416,11 @@ busy while the largest one finishes its longest runs. The clean-clone run of a6d
 19 min 45 s of wall time on 8 cores and 131.8 CPU minutes (130.1 user, 1.7 system), against 61
 minutes and 307 CPU minutes for 901e84f. With repeat passes, the model's chain runs and
 acquisitions and the larger logic bench, the clean-clone run of a0272bc took 22 min 39 s and
-126.9 CPU minutes (125.1 user, 1.8 system) with `make acquire` running beside it.
+126.9 CPU minutes (125.1 user, 1.8 system) with `make acquire` running beside it. The run of
+6041961, whose sequencer differs only in how the level phases' moves are written, took 26 min
+58 s and 167.9 CPU minutes (165.8 user, 2.1 system). Its simulations took the same numbers of
+time points as those of a0272bc, and the two logic bench faults, which run only Icarus, took 22
+and 27 s of wall time against 12 and 13 s, so the machine ran slower through that run.
 doc/runs/ci_time.txt, from `make ci-time` on 33644a9, holds the CPU of every bench over its
 corners and samples (138.3 CPU minutes in all, each bench timed alone) and the wall time of each
 configuration and stage of the run of a0272bc. A new bench or drawn block is planned against it

@@ -95,7 +95,7 @@ Minimum and maximum are taken over three corners, and typical is tt:
 The source column says where each figure comes from. Ext is the whole circuit with the two
 output stages simulated from their extracted layouts and the other blocks from their schematics,
 Sch is the schematic alone, and Model is the real-number model with block parameters of the same
-corner. Every figure comes from `bash .ci/run` on a clean clone of commit a0272bc unless its row
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit 6041961 unless its row
 names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
@@ -127,7 +127,7 @@ names another run.
 | Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
 | Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.90 | 10.60 | mA | Ext, burst bench |
 | Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
-| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.64 | uA | flow |
+| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.65 | uA | flow |
 | **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
 | Wake time | every bias current within 2% of its final value | 1.28 | 1.48 | 1.71 | us | Ext, wake bench |
 | READY | after SLEEP falls, on the 80th rising CLK edge at 25 MHz | 3.16 | | 3.24 | us | Logic bench |
@@ -135,7 +135,7 @@ names another run.
 | Largest laser current during the wake | against the settled high level | 100.4 | 100.5 | 101.8 | % | Ext, wake bench |
 | Burst-on from READY | first high half-period | 1.05 | 1.21 | 1.42 | ns | Ext, wake bench |
 | **Calibration** | | | | | | |
-| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.53 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
+| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.52 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
 | LOCKED after a window | as above | high | high | high | | Ext, system bench |
 | Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
 | Burst power after a window, against 4 mW | from codes 8 LSB high | -1.13 | -0.49 | -0.49 | % | Ext, system bench |
@@ -292,7 +292,7 @@ routed by the stock OpenROAD flow for sky130hd (flow/).
 |---|---|---|---|
 | mod_stage | 559.1 x 133.0 | 74,383 | mostly the 100 pF on VCASN in two MIM banks |
 | bias_stage | 34.2 x 57.0 | 1,949 | |
-| sequencer | 126.0 x 125.1 | 15,765 | 855 cells after synthesis, 6,619 um2 of cells and taps at 50% of the core after floorplan, no routing or antenna violation, worst setup slack 1.11 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
+| sequencer | 126.0 x 125.1 | 15,765 | 866 cells after synthesis, 6,613 um2 of cells and taps at 50% of the core after floorplan, no routing or antenna violation, worst setup slack 1.28 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
 
 The output stages' pictures are made from `make layout` by `make layout-png`, and the
 sequencer's from the GDS of the flow run in the CI run above.

@@ -97,5 +97,7 @@ and eight jobs side by side) gave 138.3 CPU minutes in all. The model bench rose
 at three corners (a second agreement run where the two locks now differ, and the block runs for
 TOUT and the integrator), the logic bench to 0.3, the flow to 11.9 with a sequencer of 855 cells
 instead of 721, and the estimated faults to 10.0. The clean-clone run of a0272bc took 126.9 CPU
-minutes and 22 min 39 s of wall time, with `make acquire` running beside it on three cores.
+minutes and 22 min 39 s of wall time, with `make acquire` running beside it on three cores. The run of
+6041961 took 167.9 CPU minutes and 26 min 58 s with the same numbers of time points in every
+simulation, on a machine that ran the Icarus-only logic bench faults at about half speed.
 
