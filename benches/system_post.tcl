@@ -14,12 +14,7 @@ set threshold [expr {0.5 * [waves::max_in $t $clock [lindex $t 0] [lindex $t end
 set target_mw 4.0
 
 # CALIBRATION WINDOW
-set cal_on [lindex [waves::crossings $t $calibrate $threshold rise] 0]
-set cal_off [lindex [waves::crossings $t $calibrate $threshold fall $cal_on] 0]
-if {$cal_on eq "" || $cal_off eq ""} {
-    error "system: CAL does not rise and fall in the record"
-}
-set clock_rises [waves::crossings $t $clock $threshold rise $cal_on $cal_off]
+lassign [measure::cal_window $t $calibrate $clock $threshold] cal_on cal_off clock_rises
 set clock_falls [waves::crossings $t $clock $threshold fall $cal_on]
 if {[llength $clock_rises] < 64} {
     error "system: only [llength $clock_rises] comparator periods while CAL was high"

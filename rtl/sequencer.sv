@@ -196,7 +196,7 @@ module sequencer (
           if (phase_done) begin
             phase <= next_phase;
             kind  <= KIND_STEP;
-            step  <= first_step(next_phase, first_pass && !pass_ending);
+            step  <= first_step(next_phase, first_pass);
           end else if (last_step) begin
             kind <= KIND_SWITCH;
           end else if (kind == KIND_SWITCH) begin

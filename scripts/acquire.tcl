@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root benches lib acquire.tcl]
+source [file join $root benches lib offset.tcl]
 
 proc fail {message} {
     puts stderr "acquire: $message"
@@ -39,13 +40,6 @@ dict for {name channel} $channels {
 }
 
 # TRANSISTORS
-proc figure {text name} {
-    if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
-        error "no figure $name"
-    }
-    return $value
-}
-
 proc transistor_passes {folder} {
     set records [glob -nocomplain [file join $folder spec system * system.dat]]
     if {[llength $records] != 1} {
@@ -57,12 +51,7 @@ proc transistor_passes {folder} {
     set clock [waves::column $data v(clk)]
     set calibrate [waves::column $data v(cal)]
     set threshold [expr {0.5 * [waves::max_in $t $clock [lindex $t 0] [lindex $t end]]}]
-    set cal_on [lindex [waves::crossings $t $calibrate $threshold rise] 0]
-    set cal_off [lindex [waves::crossings $t $calibrate $threshold fall $cal_on] 0]
-    if {$cal_on eq "" || $cal_off eq ""} {
-        fail "CAL does not rise and fall in $record"
-    }
-    set rises [waves::crossings $t $clock $threshold rise $cal_on $cal_off]
+    lassign [measure::cal_window $t $calibrate $clock $threshold] cal_on cal_off rises
     set bias_bits [lmap k {0 1 2 3 4 5} {waves::column $data v(bc$k)}]
     set mod_bits [lmap k {0 1 2 3 4 5} {waves::column $data v(mc$k)}]
     set post [file join [file dirname $record] post.log]
@@ -104,9 +93,9 @@ foreach start $starts {
         }
         if {[catch {
             puts $record [format "transistors  after the window (%d periods): codes %d/%d, LOCKED %d, AT_LIMIT %d, burst %+.2f %% of 4 mW, ER %+.2f dB from 10 dB" \
-                $window [figure $figures final_bias_code] [figure $figures final_mod_code] \
-                [figure $figures locked] [figure $figures at_limit] \
-                [figure $figures burst_power_error_pct] [figure $figures burst_er_error_db]]
+                $window [offset::figure $figures final_bias_code] [offset::figure $figures final_mod_code] \
+                [offset::figure $figures locked] [offset::figure $figures at_limit] \
+                [offset::figure $figures burst_power_error_pct] [offset::figure $figures burst_er_error_db]]
         } message]} {
             puts $record "transistors  after the window: $message"
         }

@@ -307,4 +307,35 @@ test square-ratio-flat {a flat record is an error} -body {
     measure::square_ratio_db {0 1e-9 2e-9} {5 5 5} 0 2e-9
 } -returnCodes error -match glob -result {*flat*}
 
+# CALIBRATION WINDOW
+# CAL from 30 to 270 ns with 1 ns edges; CLK rises every 40 ns from 20 ns, with 1 ns edges.
+proc cal_record {cal_off} {
+    set t {}
+    for {set step 0} {$step <= 4000} {incr step} {lappend t [expr {$step * 0.1e-9}]}
+    set calibrate [lmap x $t {expr {$x < 30e-9 ? 0.0 : $x < 31e-9 ? 1.8 * ($x - 30e-9) / 1e-9 :
+        $x < $cal_off ? 1.8 : $x < $cal_off + 1e-9 ? 1.8 * (1.0 - ($x - $cal_off) / 1e-9) : 0.0}}]
+    set clock [lmap x $t {
+        set phase [expr {fmod($x + 20e-9, 40e-9)}]
+        expr {$phase < 1e-9 ? 1.8 * $phase / 1e-9 : $phase < 20e-9 ? 1.8 :
+              $phase < 21e-9 ? 1.8 * (1.0 - ($phase - 20e-9) / 1e-9) : 0.0}}]
+    return [list $t $calibrate $clock]
+}
+
+test cal-window-known {CAL edges and the six CLK rising edges between them} -body {
+    lassign [cal_record 270e-9] t calibrate clock
+    lassign [measure::cal_window $t $calibrate $clock 0.9] cal_on cal_off rises
+    list [near $cal_on 30.5e-9 1e-12] [near $cal_off 270.5e-9 1e-12] [llength $rises] \
+        [near [lindex $rises 0] 60.5e-9 1e-12] [near [lindex $rises end] 260.5e-9 1e-12]
+} -result {1 1 6 1 1}
+
+test cal-window-no-fall {CAL that never falls is an error} -body {
+    lassign [cal_record 1e-6] t calibrate clock
+    measure::cal_window $t $calibrate $clock 0.9
+} -returnCodes error -match glob -result {*does not fall*}
+
+test cal-window-no-rise {a record without CAL is an error} -body {
+    lassign [cal_record 270e-9] t calibrate clock
+    measure::cal_window $t [lmap x $t {expr {0.0}}] $clock 0.9
+} -returnCodes error -match glob -result {*does not rise*}
+
 cleanupTests

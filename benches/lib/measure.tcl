@@ -121,6 +121,20 @@ proc measure::code_at {t bits threshold tx} {
     return $code
 }
 
+# CALIBRATION WINDOW
+# The first CAL rising edge, the falling edge after it and the CLK rising edges between them.
+proc measure::cal_window {t calibrate clock threshold} {
+    set cal_on [lindex [waves::crossings $t $calibrate $threshold rise] 0]
+    if {$cal_on eq ""} {
+        error "measure: CAL does not rise in the record"
+    }
+    set cal_off [lindex [waves::crossings $t $calibrate $threshold fall $cal_on] 0]
+    if {$cal_off eq ""} {
+        error "measure: CAL does not fall after it rose"
+    }
+    return [list $cal_on $cal_off [waves::crossings $t $clock $threshold rise $cal_on $cal_off]]
+}
+
 # EXTINCTION RATIO
 proc measure::ratio_db {high low} {
     if {$low <= 0 || $high <= 0} {
