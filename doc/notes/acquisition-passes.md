@@ -18,11 +18,12 @@ ff_hot from codes 8 LSB high and low (system bench runs of the work tree before 
 
 ## Repeat passes with wide steps
 The plan gave repeat passes the first pass's phases with first steps of 32 codes and 16 trades.
-The whole circuit at tt from 0/0, with CAL held for 192 periods, committed 30/5, 24/26 and 34/42
-and never locked: the last trim needed 12 codes and reaches 8. The model with the detection
-chain's saturation (below) committed the same three passes. With the block parameters of each
-corner's model bench, the worst of the 24 cold starts (codes 0/0, 63/63, 0/63 and 63/0 at -40,
-25 and 85 C, new and aged by 10%) then needed four passes:
+A system bench run at tt from 0/0 with that schedule and CAL held for 192 periods (the work tree
+before 1abb72d) committed 30/5, 24/26 and 34/42 and never locked: the last trim needed 12 codes
+and reaches 8. The model with the detection chain's saturation (below) committed the same three
+passes. Model runs of the same tree, with the parameters of its model bench runs at tt, ss_cold
+and ff_hot, gave these worst cases over the 24 cold starts (codes 0/0, 63/63, 0/63 and 63/0 at
+-40, 25 and 85 C, new and aged by 10%):
 
 | Repeat pass (power, ratio, trim first steps) | Worst periods to LOCKED | End states off the lock limits with LOCKED high |
 |---|---|---|
@@ -64,3 +65,18 @@ parameters commits 37/56 and then the same 32/36 (doc/runs/model_records.txt). T
 differ there. The model leaves out two effects of the TIA that may account for it: its recovery in
 the half after a clipped one, which is not monotonic in the size of the step, and the fold-back
 of TOUT beyond about 160 uA of net input current, where the TIA lets go of MON.
+
+## Faults found while building
+- The model's detection chain was linear and unbounded, so from 0/0 at tt its first window ended
+  at 8/16 where the transistors' ended at 30/5. Block runs in the model bench now give TOUT's
+  clips, the integrator's gain, clips and the share of its charge kept over the next half, and
+  the model commits the transistors' codes decision by decision in both passes from 0/0 and
+  63/63 at tt (doc/runs/acquire.txt).
+- After a pass that set LOCKED, TXCAL missed one toggle: at that edge the search was still
+  running, and the phase after the trim is the low-level phase, which holds TXCAL low. The logic
+  bench's TXCAL check found it in every first-pass lock. TXCAL is now held only while the search
+  goes on past the commit.
+- The first record of `make acquire` (1abb72d) listed no model pass from 63/63, because the
+  script's parse of the model's pass lines overwrote the window length that the next model run
+  used. The parse has its own names, and the record was made again at a0272bc.
+
