@@ -1,0 +1,2 @@
+.subckt leaf VDD VSS IN OUT
+Xm1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
