@@ -29,7 +29,7 @@ Xppre IPRE VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 Xptia ITIA VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA TIA reference
 Xpint IINT VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA integrator reference
 Xpcas NC1 VPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the thick-oxide reference
-Cvpb VPB VDD 2p $ keeps the shared gate quiet against output kicks
+Xcvpb VPB VDD sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 m=2 $ 2 pF against output kicks, two units within the 30 um limit, bottom plate on VDD
 Xvpboff VPB AWAKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds every PMOS source off in standby
 Xipreoff IPRE SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, leaks little into the 20 uA diode
 Xitiaoff ITIA SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, leaks little into the 10 uA diode
