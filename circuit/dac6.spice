@@ -7,22 +7,24 @@ Xref IREFP IREFP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 nf=10 ad=3.19 as=3.19 
 * other widths carry visibly different current per um and broke monotonicity. Off bits dump to
 * VSS, so no source ever collapses. The low-VT switches keep the source drains near
 * 0.9 V, because a standard PMOS with its gate at VSS would need about 1.2 V there.
-Xsrc0 S0 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,1*unit)} l=4 nf={min(16,1*unit)} m={max(1,1*unit/16)} ad={0.29*(min(16,1*unit)+1)} as={0.29*(min(16,1*unit)+1)} pd={1.29*(min(16,1*unit)+1)} ps={1.29*(min(16,1*unit)+1)} $ one 1 uA finger per unit, long, so 0.3 V of overdrive keeps the carry step within 0.5 LSB
+* Each source is one instance with all its fingers, because the PDK scales its mismatch by the
+* width of one instance and copies made with m share one draw.
+Xsrc0 S0 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*1*unit} l=4 nf={1*unit} ad={0.29*(1*unit+1)} as={0.29*(1*unit+1)} pd={1.29*(1*unit+1)} ps={1.29*(1*unit+1)} $ one 1 uA finger per unit, long, so 0.3 V of overdrive keeps the carry step within 0.5 LSB
 Xon0 IOUT B0N S0 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,0.5*unit)} l=0.35 ad={0.29*max(0.42,0.5*unit)} as={0.29*max(0.42,0.5*unit)} pd={2*max(0.42,0.5*unit)+0.58} ps={2*max(0.42,0.5*unit)+0.58} $ minimum length of the low-VT PMOS
 Xoff0 VSS B0 S0 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,0.5*unit)} l=0.35 ad={0.29*max(0.42,0.5*unit)} as={0.29*max(0.42,0.5*unit)} pd={2*max(0.42,0.5*unit)+0.58} ps={2*max(0.42,0.5*unit)+0.58}
-Xsrc1 S1 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,2*unit)} l=4 nf={min(16,2*unit)} m={max(1,2*unit/16)} ad={0.29*(min(16,2*unit)+1)} as={0.29*(min(16,2*unit)+1)} pd={1.29*(min(16,2*unit)+1)} ps={1.29*(min(16,2*unit)+1)} $ weight 2
+Xsrc1 S1 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*2*unit} l=4 nf={2*unit} ad={0.29*(2*unit+1)} as={0.29*(2*unit+1)} pd={1.29*(2*unit+1)} ps={1.29*(2*unit+1)} $ weight 2
 Xon1 IOUT B1N S1 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,1.0*unit)} l=0.35 ad={0.29*max(0.42,1.0*unit)} as={0.29*max(0.42,1.0*unit)} pd={2*max(0.42,1.0*unit)+0.58} ps={2*max(0.42,1.0*unit)+0.58}
 Xoff1 VSS B1 S1 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,1.0*unit)} l=0.35 ad={0.29*max(0.42,1.0*unit)} as={0.29*max(0.42,1.0*unit)} pd={2*max(0.42,1.0*unit)+0.58} ps={2*max(0.42,1.0*unit)+0.58}
-Xsrc2 S2 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,4*unit)} l=4 nf={min(16,4*unit)} m={max(1,4*unit/16)} ad={0.29*(min(16,4*unit)+1)} as={0.29*(min(16,4*unit)+1)} pd={1.29*(min(16,4*unit)+1)} ps={1.29*(min(16,4*unit)+1)} $ weight 4
+Xsrc2 S2 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*4*unit} l=4 nf={4*unit} ad={0.29*(4*unit+1)} as={0.29*(4*unit+1)} pd={1.29*(4*unit+1)} ps={1.29*(4*unit+1)} $ weight 4
 Xon2 IOUT B2N S2 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,2.0*unit)} l=0.35 ad={0.29*max(0.42,2.0*unit)} as={0.29*max(0.42,2.0*unit)} pd={2*max(0.42,2.0*unit)+0.58} ps={2*max(0.42,2.0*unit)+0.58}
 Xoff2 VSS B2 S2 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,2.0*unit)} l=0.35 ad={0.29*max(0.42,2.0*unit)} as={0.29*max(0.42,2.0*unit)} pd={2*max(0.42,2.0*unit)+0.58} ps={2*max(0.42,2.0*unit)+0.58}
-Xsrc3 S3 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,8*unit)} l=4 nf={min(16,8*unit)} m={max(1,8*unit/16)} ad={0.29*(min(16,8*unit)+1)} as={0.29*(min(16,8*unit)+1)} pd={1.29*(min(16,8*unit)+1)} ps={1.29*(min(16,8*unit)+1)} $ weight 8
+Xsrc3 S3 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*8*unit} l=4 nf={8*unit} ad={0.29*(8*unit+1)} as={0.29*(8*unit+1)} pd={1.29*(8*unit+1)} ps={1.29*(8*unit+1)} $ weight 8
 Xon3 IOUT B3N S3 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,4.0*unit)} l=0.35 ad={0.29*max(0.42,4.0*unit)} as={0.29*max(0.42,4.0*unit)} pd={2*max(0.42,4.0*unit)+0.58} ps={2*max(0.42,4.0*unit)+0.58}
 Xoff3 VSS B3 S3 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,4.0*unit)} l=0.35 ad={0.29*max(0.42,4.0*unit)} as={0.29*max(0.42,4.0*unit)} pd={2*max(0.42,4.0*unit)+0.58} ps={2*max(0.42,4.0*unit)+0.58}
-Xsrc4 S4 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,16*unit)} l=4 nf={min(16,16*unit)} m={max(1,16*unit/16)} ad={0.29*(min(16,16*unit)+1)} as={0.29*(min(16,16*unit)+1)} pd={1.29*(min(16,16*unit)+1)} ps={1.29*(min(16,16*unit)+1)} $ weight 16
+Xsrc4 S4 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*16*unit} l=4 nf={16*unit} ad={0.29*(16*unit+1)} as={0.29*(16*unit+1)} pd={1.29*(16*unit+1)} ps={1.29*(16*unit+1)} $ weight 16
 Xon4 IOUT B4N S4 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,8.0*unit)} l=0.35 ad={0.29*max(0.42,8.0*unit)} as={0.29*max(0.42,8.0*unit)} pd={2*max(0.42,8.0*unit)+0.58} ps={2*max(0.42,8.0*unit)+0.58}
 Xoff4 VSS B4 S4 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,8.0*unit)} l=0.35 ad={0.29*max(0.42,8.0*unit)} as={0.29*max(0.42,8.0*unit)} pd={2*max(0.42,8.0*unit)+0.58} ps={2*max(0.42,8.0*unit)+0.58}
-Xsrc5 S5 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*min(16,32*unit)} l=4 nf={min(16,32*unit)} m={max(1,32*unit/16)} ad={0.29*(min(16,32*unit)+1)} as={0.29*(min(16,32*unit)+1)} pd={1.29*(min(16,32*unit)+1)} ps={1.29*(min(16,32*unit)+1)} $ weight 32
+Xsrc5 S5 IREFP VDD VDD sky130_fd_pr__pfet_01v8 w={2*32*unit} l=4 nf={32*unit} ad={0.29*(32*unit+1)} as={0.29*(32*unit+1)} pd={1.29*(32*unit+1)} ps={1.29*(32*unit+1)} $ weight 32
 Xon5 IOUT B5N S5 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,16.0*unit)} l=0.35 ad={0.29*max(0.42,16.0*unit)} as={0.29*max(0.42,16.0*unit)} pd={2*max(0.42,16.0*unit)+0.58} ps={2*max(0.42,16.0*unit)+0.58}
 Xoff5 VSS B5 S5 VDD sky130_fd_pr__pfet_01v8_lvt w={max(0.42,16.0*unit)} l=0.35 ad={0.29*max(0.42,16.0*unit)} as={0.29*max(0.42,16.0*unit)} pd={2*max(0.42,16.0*unit)+0.58} ps={2*max(0.42,16.0*unit)+0.58}
 
