@@ -6,9 +6,11 @@ duiker-beam system bench
 * PARAMETERS
 * CAL rises between CLK edges and falls cal_periods comparator periods later; CLK stops after the
 * next falling edge. BEN drops after the window and rises again on a data rising edge.
-* bias_fixed and mod_fixed, where not negative, replace the code offset from the lock point.
+* The modulation code starts code_offset from the lock point with mod_direction = 1, as the bias
+* code does, and against it with mod_direction = -1. bias_fixed and mod_fixed, where not negative,
+* replace the code offset from the lock point.
 .param tbit=5n tedge=200p tclk=40n
-.param cal_periods=64 bias_fixed=-1 mod_fixed=-1
+.param cal_periods=64 mod_direction=1 bias_fixed=-1 mod_fixed=-1
 .param trst=90n tcal=190n tcal_end={190n+cal_periods*40n} tclk_stop={tcal_end+25n}
 .param tben_off={tcal_end+40n} tdata={tcal_end+50n} tben_on={tcal_end+100n} tstop={tcal_end+350n}
 .param vcm=0.8 vswing=0.2
@@ -50,7 +52,7 @@ rsleep SLEEPS SLEEP 50
 
 * INITIAL CODES, code_offset FROM THE LOCK POINT
 .include benches/lock_codes.spice
-xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={code_offset}
+xinit VDD 0 BI0 BI1 BI2 BI3 BI4 BI5 MI0 MI1 MI2 MI3 MI4 MI5 lock_codes bias_offset={code_offset} mod_offset={mod_direction*code_offset}
 + bias_fixed={bias_fixed} mod_fixed={mod_fixed} aging={aging}
 
 * SEQUENCER

@@ -10,6 +10,7 @@ set benches {burst tia startup dac}
 set corners {ss_cold_fastrc ff_hot_lowv ss_hot ff_cold}
 set system_corner ss_hot
 set system_offsets {-8 8}
+set system_directions {1 -1}
 
 # TREE UNDER TEST
 # With no argument the work tree is run. With a revision, its circuits are checked out under
@@ -77,6 +78,28 @@ name = "lock_flag"
 figure = "system.locked"
 min = 1
 at = {code_offset = [-8, 8]}
+
+[[spec]]
+name = "lock_mean_mixed"
+figure = "system.mon_error_pct"
+min = -5
+max = 5
+at = {code_offset = [-8, 8], mod_direction = -1}
+unit = "%"
+
+[[spec]]
+name = "lock_er_mixed"
+figure = "system.er_error_db"
+min = -1
+max = 1
+at = {code_offset = [-8, 8], mod_direction = -1}
+unit = "dB"
+
+[[spec]]
+name = "lock_flag_mixed"
+figure = "system.locked"
+min = 1
+at = {code_offset = [-8, 8], mod_direction = -1}
 }
 file mkdir [file join $tree build crossed]
 set system_config [file join build crossed system.toml]
@@ -92,9 +115,11 @@ foreach bench $benches {
             --out build/crossed/runs/${bench}_$corner {*}$view]
     }
 }
-foreach offset $system_offsets {
-    lappend jobs [list signoff sim $system_config system --corner $system_corner --at code_offset=$offset \
-        --out build/crossed/runs/system_${system_corner}_$offset {*}$view]
+foreach direction $system_directions {
+    foreach offset $system_offsets {
+        lappend jobs [list signoff sim $system_config system --corner $system_corner --at code_offset=$offset \
+            --at mod_direction=$direction --out build/crossed/runs/system_${system_corner}_${offset}_$direction {*}$view]
+    }
 }
 set results [dict create]
 for {set first 0} {$first < [llength $jobs]} {incr first 3} {
@@ -123,7 +148,7 @@ foreach job $jobs {
     set out [lsearch $job --out]
     puts $record "Command: [join [lreplace $job $out [expr {$out + 1}]]]"
     foreach line [split $output \n] {
-        if {[regexp {^(\w+ \S+( code_offset=\S+)?): (.*)$} $line -> head -> figures] && ![string match row* $line]} {
+        if {[regexp {^(\w+ \S+(?: \w+=\S+)*): (.*)$} $line -> head figures] && ![string match row* $line]} {
             puts $record "  figures: $figures"
         } elseif {[regexp {^row (\S+), (met|missed|not measured)[^:]*: (.*)$} $line -> row verdict rest]} {
             puts $record [format "  %-6s %s: %s" [expr {$verdict eq "met" ? "pass" : "miss"}] $row $rest]
