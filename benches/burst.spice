@@ -40,11 +40,12 @@ vben BENS 0 PULSE(0 {vdd} {tben-tedge/2} {tedge} {tedge} {tburst} 1)
 rben BENS BEN 50
 
 * CALIBRATION INPUTS IDLE
+* INTRST rests high, as the sequencer holds it in reset and with no window running.
 rclk CLK 0 50
 rtxcal TXCAL 0 1k
 rcalsel CALSEL 0 1k
 rermode ERMODE 0 1k
-rintrst INTRST 0 1k
+rintrst INTRST VDD 1k
 rhold HOLD 0 1k
 
 * CODES, BIAS AT THE LOCK POINT

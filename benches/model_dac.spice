@@ -14,11 +14,12 @@ vben BENS 0 {vdd}
 rben BENS BEN 50
 
 * CALIBRATION INPUTS IDLE, MONITOR AT ITS LOCKED MEAN
+* INTRST rests high, as the sequencer holds it in reset and with no window running.
 rclk CLK 0 50
 rtxcal TXCAL 0 1k
 rcalsel CALSEL 0 1k
 rermode ERMODE 0 1k
-rintrst INTRST 0 1k
+rintrst INTRST VDD 1k
 rhold HOLD 0 1k
 ipd VDD MON 100u
 

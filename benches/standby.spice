@@ -36,14 +36,15 @@ rsleep SLEEPS SLEEP 50
 
 * READY AND CALIBRATION INPUTS
 * The sequencer's READY is a bench stimulus here, as its codes are: it rises after the reset
-* release and falls with SLEEP, as the logic bench checks. CLK is stopped in standby.
+* release and falls with SLEEP, as the logic bench checks. CLK is stopped in standby, and INTRST
+* rests high, as the sequencer holds it with no window running.
 vready READYS 0 PWL(0 0 {tready} 0 {tready+tedge} {vdd} {tsleep+tedge} {vdd} {tsleep+2*tedge} 0)
 rready READYS READY 1k
 rclk CLK 0 50
 rtxcal TXCAL 0 1k
 rcalsel CALSEL 0 1k
 rermode ERMODE 0 1k
-rintrst INTRST 0 1k
+rintrst INTRST VDD 1k
 rhold HOLD 0 1k
 
 * CODES AT THE LOCK POINT

@@ -11,6 +11,7 @@ vvref VREFSUP 0 {vdd}
 iiref VREFSUP IREF 10u
 
 * INPUTS AT REST, DATA AT ITS COMMON MODE
+* INTRST rests high, as the sequencer holds it in reset and with no window running.
 vdp DPS 0 0.85
 vdn DNS 0 0.75
 rdp DPS DP 50
@@ -20,7 +21,7 @@ rclk CLK 0 50
 rtxcal TXCAL 0 1k
 rcalsel CALSEL 0 1k
 rermode ERMODE 0 1k
-rintrst INTRST 0 1k
+rintrst INTRST VDD 1k
 rhold HOLD 0 1k
 
 * CODES AT THE LOCK POINT

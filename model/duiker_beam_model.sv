@@ -166,9 +166,9 @@ module duiker_beam_plant (
   endfunction
 
   // INTEGRATOR
-  // INTP-INTN in volts after one more CLK-low half. The integrator loses about half of what it
-  // holds in each half it integrates, so the second half of a decision weighs twice the first,
-  // and a half that clips leaves the decision to the half after it.
+  // INTP-INTN in volts after one more CLK-low half. What the integrator holds loses a little to
+  // the pair outputs when the switches close and to the pair's output conductance, so an earlier
+  // half weighs slightly less than a later one.
   function automatic real integrated_v(input real held, input real error_mv);
     integrated_v = clipped(integrator_retention * held + 1e-3 * integrator_gain * error_mv,
                            integrator_low_v, integrator_high_v);
