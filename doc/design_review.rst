@@ -478,3 +478,36 @@ plan's repeat passes do not converge in time once the model follows the transist
        deviation over temperature rose from 0.35 to 0.37 dB to about 0.6 to 0.7 dB.
      - ``make acquire`` (doc/runs/acquire.txt), rows stability_er and model_agreement
 
+
+Faults in the built design
+--------------------------
+
+These faults were found in the signed-off design by runs beyond its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - From bias 8 LSB high and modulation 8 LSB low at ss_cold, the first power decision went
+       the wrong way and no lock came by period 64.
+     - serious
+     - Integrator retention raised from 0.56 to 0.93 (doc/notes/mixed-start-decisions.md).
+     - rows lock_mean_mixed, lock_er_mixed, lock_flag_mixed
+   * - F2
+     - bias_gen held an ideal 2 pF capacitor on VPB.
+     - minor
+     - A PDK MIM capacitor with its bottom plate on VDD. dac6 sources carry their whole area's
+       mismatch.
+     - tests/test_bare_elements.tcl, dac carry rows
+   * - F3
+     - The standby figures hold only with CLK and data stopped, and the start-up figure only with
+       IREF flowing from the start. The documents said neither.
+     - minor
+     - Datasheet conditions and the standby_clock pending row say so.
+     - datasheet

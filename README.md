@@ -57,7 +57,7 @@ rows come from the real-number model with block parameters simulated at the same
 | Extinction ratio less 10 dB at the end of those acquisitions, largest (dB), model | -0.27 | -0.30 | 0.41 | within 1 (project row) |
 | TIA phase margin (deg) | 78.3 | 85.3 | 71.6 | at least 45 |
 | TIA closed-loop bandwidth (MHz) | 53.4 | 49.4 | 53.2 | at least 30 (project row) |
-| Bias start-up, supplies at 90% to all bias currents within 2% (us) | 0.90 | 1.21 | 0.67 | at most 10 |
+| Bias start-up, supplies ramped in 1 us with IREF flowing, at 90% to all bias currents within 2% (us) | 0.90 | 1.21 | 0.67 | at most 10 |
 | Bias DAC full scale at OUT = 1.5 V (mA) | 3.16 | 3.09 | 3.20 | 3.15 within 3% (project row) |
 | Modulation DAC full scale at OUT = 1.5 V (mA) | 12.62 | 12.35 | 12.78 | 12.6 within 3% (project row) |
 | Current at 0.8 V against 1.5 V on OUT, both codes at 63 (%) | 99.07 | 99.38 | 98.93 | at least 98 (project row) |
@@ -69,7 +69,7 @@ Standby, wake and the data rates are project rows:
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Standby current, VDD, VDDIO and laser supply, IREF excluded (uA) | 0.073 | 0.048 | 7.10 | at most 20 |
+| Standby current, VDD, VDDIO and laser supply, CLK and data stopped, IREF excluded (uA) | 0.073 | 0.048 | 7.10 | at most 20 |
 | Wake, SLEEP falling to all bias currents within 2% (us) | 1.48 | 1.71 | 1.28 | at most 5 |
 | Largest laser current during the wake, BEN held high, against the high level (%) | 100.5 | 101.8 | 100.4 | at most 110 |
 | Burst-on from READY after the wake (ns) | 1.21 | 1.42 | 1.05 | at most 4 |

@@ -15,8 +15,8 @@ polarity by the transmitted data in the extinction-ratio phase.
 - Output current held to within 1.1% down to 0.8 V at the pin
 - 4 mW of mean light at 10 dB of extinction ratio, held within 0.05 dB and 0.71 dB from -40 to
   85 C with 10% of slope aging (model)
-- Standby with SLEEP at most 7.1 uA from the core, output and laser supplies, with the codes
-  kept and a wake of at most 1.72 us
+- Standby with SLEEP at most 7.1 uA from the core, output and laser supplies with CLK and the
+  data stopped, with the codes kept and a wake of at most 1.72 us
 - 1.8 V core, 3.0 to 3.6 V output cascodes, -40 to 85 C
 
 ## Block diagram
@@ -126,7 +126,7 @@ names another run.
 | **Supply** | | | | | | |
 | Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
 | Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.90 | 10.60 | mA | Ext, burst bench |
-| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
+| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, CLK and data stopped, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
 | Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.65 | uA | flow |
 | **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
 | Wake time | every bias current within 2% of its final value | 1.28 | 1.48 | 1.71 | us | Ext, wake bench |
@@ -151,7 +151,7 @@ names another run.
 | **Monitor TIA** | | | | | | |
 | Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.3 | deg | Sch, tia bench |
 | Closed-loop bandwidth | 2 pF photodiode | 49.4 | 53.4 | 53.4 | MHz | Sch, tia bench |
-| Bias start-up | supplies at 90% to every bias current within 2% | 0.67 | 0.90 | 1.21 | us | Ext, startup bench |
+| Bias start-up | supplies ramped in 1 us, with the host's 10 uA flowing into IREF from the start, from 90% of the supplies to every bias current within 2% | 0.67 | 0.90 | 1.21 | us | Ext, startup bench |
 
 The typical lock figures give both starts (8 LSB high / 8 LSB low). Min and max of a row are the
 extremes over the corners, so a typical value can equal one of them. The rows marked Model records
@@ -252,10 +252,13 @@ instead.
 Raise SLEEP whenever the laser stays dark for longer than a few microseconds, for example
 between frames. Every bias branch turns off, the output-stage mirror gates and VCASN are pulled
 to VSS, and BIAS_CODE, MOD_CODE, LOCKED and AT_LIMIT are kept, so the next frame needs no new
-calibration. The standby current of the analog blocks from VDD, VDDIO and the laser supply is at
-most 7.1 uA at the three corners (ff_hot), and the sequencer's leakage adds at most 4.6 uA (ff,
-100 C and 1.95 V), 11.7 uA in all. The host's 10 uA into IREF flows on in standby, so that
-nothing on the IREF line recharges at wake.
+calibration. With CLK and the data stopped, the standby current of the analog blocks from VDD,
+VDDIO and the laser supply is at most 7.1 uA at the three corners (ff_hot), and the sequencer's
+leakage adds at most 4.6 uA (ff, 100 C and 1.95 V), 11.7 uA in all. The host's 10 uA into IREF
+flows on in standby, so that nothing on the IREF line recharges at wake.
+
+Stop CLK and the data while SLEEP is high. With them running, the standby current fails the 20 uA
+row at ff_hot.
 
 To wake the driver, lower SLEEP with CLK running. The biases are within 2% of their final values
 after at most 1.72 us, and READY rises on the 80th rising CLK edge after SLEEP falls (3.2 us
