@@ -16,7 +16,7 @@ layout-png: layout flow
 	klayout -zz -r scripts/layout_png.py -rd cells="mod_stage bias_stage sequencer"
 
 system: build layout
-	tclsh scripts/bench.tcl system tt code_offset=8
+	tclsh scripts/bench.tcl system tt code_offset=8 mod_direction=1
 
 test: build layout
 	tclsh scripts/test.tcl

@@ -17,7 +17,8 @@ file delete -force $out
 
 # RUNS
 # Both transistor runs and the model bench, which leaves the model's image and parameters, run
-# side by side on one core each.
+# side by side on one core each. mod_direction is named, or signoff sim would also run the
+# condition of the mixed-start rows.
 proc start_run {command} {
     return [open "|sh -c {exec $command 2>&1}" r]
 }
@@ -25,7 +26,7 @@ set channels [dict create]
 foreach start $starts {
     lassign $start bias mod
     dict set channels $bias/$mod [start_run "signoff sim signoff/duiker_beam.toml system --corner $corner -j 1\
-        --at code_offset=0 --at bias_fixed=$bias --at mod_fixed=$mod --at cal_periods=$periods\
+        --at code_offset=0 --at mod_direction=1 --at bias_fixed=$bias --at mod_fixed=$mod --at cal_periods=$periods\
         --out [file join $out transistors_${bias}_$mod]"]
 }
 dict set channels model [start_run "signoff sim signoff/duiker_beam.toml model --corner $corner -j 1\

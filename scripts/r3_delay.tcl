@@ -32,7 +32,7 @@ if {[catch {exec tclsh [file join $copy scripts build_rtl.tcl]} message]} {
 
 # BOTH RUNS
 proc start {folder out} {
-    set command [list signoff sim signoff/duiker_beam.toml system --corner tt --at code_offset=8 --out $out]
+    set command [list signoff sim signoff/duiker_beam.toml system --corner tt --at code_offset=8 --at mod_direction=1 --out $out]
     return [open "|[list sh -c "cd [list $folder] && exec [join $command] 2>&1"]" r]
 }
 set runs [dict create design [start $root build/r3/design] delayed [start $copy build/r3/delayed]]
@@ -52,7 +52,7 @@ dict for {name channel} $runs {
 set shift [expr {[dict get $figures delayed] - [dict get $figures design]}]
 set record [open [file join $root doc runs r3_delay.txt] w]
 puts $record "R3 delay sensitivity, written by scripts/r3_delay.tcl (make r3)"
-puts $record "Run: signoff sim signoff/duiker_beam.toml system --corner tt --at code_offset=8"
+puts $record "Run: signoff sim signoff/duiker_beam.toml system --corner tt --at code_offset=8 --at mod_direction=1"
 puts $record "Copy: tests/cases/r3_mon_ref_delay.patch adds about 1 ns to mon_ref's DATA path"
 puts $record [format "er_error_db design  = %.3f" [dict get $figures design]]
 puts $record [format "er_error_db delayed = %.3f" [dict get $figures delayed]]
