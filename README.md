@@ -120,8 +120,9 @@ at -40 C with fast passives, fast devices at 85 C and 1.62 V with slow passives,
 85 C and 1.62 V with the aged laser at its lock point, and fast devices at -40 C and 1.98 V. Its
 rows are the specification's limits and the standby and wake rows, and it ended SIGNOFF PASS in
 the same run. `make crossed` also runs the
-system bench at ss_hot from both code offsets and records every crossed run, with those of the
-first cut, in doc/runs/crossed.txt.
+system bench at ss_hot from both code offsets, with the modulation code moved with the bias code
+and against it, and records every crossed run, with those of the first cut, in
+doc/runs/crossed.txt.
 
 ### Layout
 

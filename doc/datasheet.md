@@ -211,9 +211,9 @@ and would have moved further, so the target lies beyond a DAC.
 While CAL stays high after a pass without LOCKED, a repeat pass starts from the committed codes.
 It first sets the bias against the low light level alone, with TXCAL held low, and then the
 modulation against the high level alone, with TXCAL held high and the bias unchanged. Far from the
-lock point a decision over both levels saturates the TIA and the integrator and follows the order
-of its two halves, while a decision with one level held through both halves has the right sign
-however the chain clips. Short ratio and trim phases then end the pass as in the first one.
+lock point a decision over both levels saturates the TIA and the integrator, so its sign need not
+be that of the summed error, while a decision with one level held through both halves has the
+right sign however the chain clips. Short ratio and trim phases then end the pass as in the first one.
 
 | Phase of a repeat pass | Decisions | Moves |
 |---|---|---|
@@ -268,7 +268,8 @@ through standby starts no window. Take it low and raise it again after READY to 
 
 ### Cold start and recalibration
 From codes up to 8 LSB from the lock point a window locks in its first pass, in the lock rows on
-transistors and in every such case of the logic bench. The model swept the laser from -40 to 85 C
+transistors (both codes 8 LSB high or low, and each 8 LSB off the other way) at every corner, and
+in every such case of the logic bench. The model swept the laser from -40 to 85 C
 in 5 C steps with one window per step, new and aged by 10%, and stayed within 0.052 dB of power
 and 0.71 dB of extinction ratio.
 

@@ -43,6 +43,9 @@ bias under the laser's threshold make every ratio decision of this kind, so each
 only 15 to 21 modulation codes, and the 2:1 trades left the bias of a corrupted power phase in
 place for the trim.
 
+The integrator has since been changed to keep about 0.92 of its charge from one half to the next
+(doc/notes/mixed-start-decisions.md). The clips of TOUT and the integrator remain.
+
 ## Fix
 A repeat pass first sets the bias against the low level alone (TXCAL held low for both halves,
 steps 32 to 1) and then the modulation against the high level alone (TXCAL held high, the bias
