@@ -482,7 +482,8 @@ plan's repeat passes do not converge in time once the model follows the transist
 Faults in the built design
 --------------------------
 
-These faults were found in the signed-off design by runs beyond its benches.
+These faults were found in the signed-off design, by runs beyond its benches (F1) and by
+reading it (F2, F3).
 
 .. list-table::
    :header-rows: 1

@@ -30,7 +30,7 @@ SystemVerilog and runs inside the ngspice benches through d_cosim on Icarus.
 
 ## Results
 
-All figures below come from one `bash .ci/run` on a clean clone of commit 6041961, which ran
+All figures below come from one `bash .ci/run` on a clean clone of commit c596590, which ran
 `signoff run` on every configuration in signoff/ and ended SIGNOFF PASS on all four. The two
 output stages (mod_stage and bias_stage) are drawn, and every bench simulates their extracted
 layouts (capacitance only). The other blocks are schematics with estimated wire loads, so the
@@ -39,44 +39,47 @@ rows come from the real-number model with block parameters simulated at the same
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Burst-on, BEN to within 10% of the high level (ns) | 1.40 | 1.54 | 1.29 | at most 4 (stretch 2) |
+| Burst-on, BEN to within 10% of the high level (ns) | 1.41 | 1.54 | 1.30 | at most 4 (stretch 2) |
 | Burst-off, BEN to below 20 uA (ns) | 0.94 | 1.14 | 0.87 | at most 3 |
 | Rise, 20 to 80% (ns) | 0.14 | 0.12 | 0.15 | at most 1.5 |
 | Fall, 80 to 20% (ns) | 0.21 | 0.20 | 0.22 | at most 1.5 |
-| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.75 | | | at most 5 |
-| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.07 / -0.07 | -0.52 / -0.52 | within 5 |
-| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.52 | 0.04 / 0.04 | 0.30 / -0.16 | within 1 |
-| Burst power after calibration, against 4 mW (%) | -0.49 | -0.99 | -1.13 | within 5 |
-| Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.70 | -0.13 / -0.13 | 0.09 / -0.35 | within 1 (project row) |
-| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.042 | 0.052 | 0.048 | at most 0.5 |
-| Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.60 | 0.61 | 0.71 | at most 1.5 (stretch 1) |
-| Model against transistors, locked mean monitor current (%) | 0.16 | -0.10 | 0.31 | within 3 |
+| Supply current, VDD and VDDIO, 100 MHz (mA) | 1.71 | | | at most 5 |
+| Mean monitor error after 64 periods, codes 8 LSB high / low (%) | 0.20 / 0.21 | -0.01 / -0.02 | -0.55 / -0.55 | within 5 |
+| Extinction ratio less 10 dB, codes 8 LSB high / low (dB) | -0.02 / -0.02 | 0.04 / 0.04 | -0.16 / -0.16 | within 1 |
+| Mean monitor error after 64 periods, bias 8 LSB high with modulation 8 LSB low / the reverse (%) | 0.20 / 0.20 | -0.02 / -0.02 | -0.56 / -0.55 | within 5 (project row) |
+| Extinction ratio less 10 dB, bias 8 LSB high with modulation 8 LSB low / the reverse (dB) | -0.02 / -0.02 | 0.04 / 0.04 | -0.16 / -0.16 | within 1 (project row) |
+| Burst power after calibration, against 4 mW (%) | -0.49 | -0.94 | -1.13 | within 5 |
+| Extinction ratio of the 100 MHz burst less 10 dB, codes 8 LSB high / low (dB) | -0.22 / -0.22 | -0.13 / -0.13 | -0.35 / -0.35 | within 1 (project row) |
+| Average power over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.024 | 0.031 | 0.035 | at most 0.5 |
+| Extinction ratio over -40 to 85 C, aged 0 and 10%, largest deviation (dB), model | 0.35 | 0.35 | 0.37 | at most 1.5 (stretch 1) |
+| Model against transistors, locked mean monitor current (%) | 0.16 | -0.09 | 0.32 | within 3 |
 | LOCKED after 64 periods, codes 8 LSB high / low | high / high | high / high | high / high | high (project row) |
+| LOCKED after 64 periods, bias 8 LSB high with modulation 8 LSB low / the reverse | high / high | high / high | high / high | high (project row) |
 | Comparator periods from CAL to LOCKED, worst of 24 starts at the code ends, model | 122.33 | 122.33 | 122.33 | at most 192 (project row) |
-| Mean monitor error at the end of those acquisitions, largest (%), model | 0.80 | -1.00 | 1.01 | within 5 (project row) |
-| Extinction ratio less 10 dB at the end of those acquisitions, largest (dB), model | -0.27 | -0.30 | 0.41 | within 1 (project row) |
-| TIA phase margin (deg) | 78.3 | 85.3 | 71.6 | at least 45 |
-| TIA closed-loop bandwidth (MHz) | 53.4 | 49.4 | 53.2 | at least 30 (project row) |
+| Mean monitor error at the end of those acquisitions, largest (%), model | 0.42 | -0.68 | 0.53 | within 5 (project row) |
+| Extinction ratio less 10 dB at the end of those acquisitions, largest (dB), model | -0.27 | -0.23 | -0.34 | within 1 (project row) |
+| TIA phase margin (deg) | 75.5 | 82.7 | 69.1 | at least 45 |
+| TIA closed-loop bandwidth (MHz) | 58.2 | 52.1 | 57.2 | at least 30 (project row) |
 | Bias start-up, supplies ramped in 1 us with IREF flowing, at 90% to all bias currents within 2% (us) | 0.90 | 1.21 | 0.67 | at most 10 |
 | Bias DAC full scale at OUT = 1.5 V (mA) | 3.16 | 3.09 | 3.20 | 3.15 within 3% (project row) |
-| Modulation DAC full scale at OUT = 1.5 V (mA) | 12.62 | 12.35 | 12.78 | 12.6 within 3% (project row) |
+| Modulation DAC full scale at OUT = 1.5 V (mA) | 12.62 | 12.35 | 12.77 | 12.6 within 3% (project row) |
 | Current at 0.8 V against 1.5 V on OUT, both codes at 63 (%) | 99.07 | 99.38 | 98.93 | at least 98 (project row) |
-| Carry step 31 to 32, bias / modulation, every one of 30 samples (LSB) | 0.62 to 1.33 / 0.62 to 1.39 | | | 0.5 to 1.5 (project rows) |
-| Static error, 3 sigma of 30 samples (%) | -1.84 to 1.77 | | | within 4 |
-| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.22 to 0.15 | | | within 0.24 (project row) |
+| Carry step 31 to 32, bias / modulation, every one of 30 samples (LSB) | 0.75 to 1.30 / 0.77 to 1.35 | | | 0.5 to 1.5 (project rows) |
+| Static error, 3 sigma of 30 samples (%) | -1.53 to 1.27 | | | within 4 |
+| Extinction-ratio error from offsets, 3 sigma of 30 samples (dB) | -0.19 to 0.10 | | | within 0.24 (project row) |
 
 Standby, wake and the data rates are project rows:
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Standby current, VDD, VDDIO and laser supply, CLK and data stopped, IREF excluded (uA) | 0.073 | 0.048 | 7.10 | at most 20 |
-| Wake, SLEEP falling to all bias currents within 2% (us) | 1.48 | 1.71 | 1.28 | at most 5 |
+| Standby current, VDD, VDDIO and laser supply, CLK and data stopped, IREF excluded (uA) | 0.094 | 0.070 | 7.27 | at most 20 |
+| Wake, SLEEP falling to all bias currents within 2% (us) | 1.48 | 1.75 | 1.25 | at most 5 |
 | Largest laser current during the wake, BEN held high, against the high level (%) | 100.5 | 101.8 | 100.4 | at most 110 |
 | Burst-on from READY after the wake (ns) | 1.21 | 1.42 | 1.05 | at most 4 |
-| Burst-on at 20 / 200 MHz (ns) | 1.44 / 1.40 | 1.60 / 1.53 | 1.31 / 1.27 | at most 4 |
+| Burst-on at 20 / 200 MHz (ns) | 1.43 / 1.40 | 1.60 / 1.53 | 1.31 / 1.27 | at most 4 |
 | Rise at 20 / 200 MHz (ns) | 0.15 / 0.14 | 0.13 / 0.12 | 0.16 / 0.15 | at most 1.5 |
 | Fall at 20 / 200 MHz (ns) | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | at most 1.5 |
-| High pulse width less the half period, 20 / 200 MHz (ns) | -0.053 / -0.040 | -0.065 / -0.069 | -0.042 / -0.021 | within 0.1 |
+| High pulse width less the half period, 20 / 200 MHz (ns) | -0.054 / -0.040 | -0.066 / -0.069 | -0.042 / -0.021 | within 0.1 |
 
 The 20 MHz rows take the data source at 400 mV peak-to-peak differential on the pins and 1.2 V of
 common mode, and the 200 MHz rows 400 mV at 0.8 V. The source swing that gives 400 mV at tt gives
@@ -92,9 +95,9 @@ The sequencer's rows are taken once, because no analog corner bears on them:
 | Logic bench, end states within the lock limits with LOCKED low | 7 | no row |
 | Reset test, output bits X or Z after reset | 0 | 0 |
 | Routing DRC and antenna violations after the stock flow | 0 | 0 |
-| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.277 / 0.650 | at least 0 |
-| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.407 / 0.127 | at least 0 |
-| Leakage at ff, 100 C, 1.95 V (uA) | 4.65 | no row |
+| Worst setup / hold slack, slow Liberty, 5% derate (ns) | 1.447 / 0.334 | at least 0 |
+| Worst setup / hold slack, fast Liberty, 5% derate (ns) | 7.366 / 0.097 | at least 0 |
+| Leakage at ff, 100 C, 1.95 V (uA) | 4.68 | no row |
 
 The five planted faults of signoff/duiker_beam.toml were caught in the same run: the DAC
 reference drawn with eight fingers fails dac_mod_full_scale, mon_ref's base device drawn with half
@@ -104,9 +107,9 @@ first and the repeat passes fail logic_bench, and LOCKED set at every commit fai
 logic_false_locks.
 The layout fault of signoff/bias_stage.toml fails its LVS.
 
-The burst bench holds the modulation code at 40, which gave 7.91, 7.77 and 7.98 mA of modulation
+The burst bench holds the modulation code at 40, which gave 7.91, 7.78 and 7.98 mA of modulation
 at tt, ss_cold and ff_hot (row burst_modulation, within 3% of 8.0 mA). The largest reversal on an
-edge of the 100 MHz burst (edge_reversal_ma, doc/notes/edge-reversal.md) was 0.013, 0.004 and
+edge of the 100 MHz burst (edge_reversal_ma, doc/notes/edge-reversal.md) was 0.011, 0.004 and
 0.011 mA. The data-to-light delay is in the datasheet, from `make delay` (doc/runs/delay.txt).
 The R3 delay run (`make r3` on commit 59a7b54) moved the extinction ratio by 0.001 dB for 1 ns more
 delay in mon_ref's DATA path (doc/runs/r3_delay.txt). It has not been run again since mon_ref's
@@ -150,7 +153,7 @@ same order on a smaller scale. OUT, OUTB and VSS carry at least 1 um of metal a 
 
 The PNGs are made from the built GDS by `make layout-png` (scripts/layout_png.py), which also
 renders the sequencer from the stock flow's GDS. In the CI run above the flow placed the
-sequencer's 866 cells on a 126.0 x 125.1 um die (6,613 um2 of cells and taps, 50% of the core).
+sequencer's 873 cells on a 126.0 x 125.1 um die (6,624 um2 of cells and taps, 50% of the core).
 
 Schematic against layout, burst bench, the two output stages' schematics without wire loads
 against their extractions:
@@ -228,7 +231,7 @@ current is the host's and is not counted in the standby row.
 READY is made in the sequencer by counting CLK. It falls at once when SLEEP rises and rises on
 the 80th rising CLK edge after SLEEP falls (3.2 us at 25 MHz, one edge later if SLEEP's release
 meets the first edge), and with the reset release when the sequencer is reset with SLEEP low.
-The count is about twice the longest wake simulated (1.72 us at the crossed corner ff_hot_lowv).
+The count is about twice the longest wake simulated (1.76 us at the crossed corner ff_hot_lowv).
 burst_ctl passes BEN only while READY is high, and a calibration window starts only on a CAL
 rising edge seen while READY is high. The host must therefore:
 
@@ -302,9 +305,9 @@ the mean photodiode current is taken over four whole data periods after 160 ns o
 figure is the model's mean monitor current at those codes less the transistors', in % of the
 transistors'. Where the two locks differ, the larger disagreement is printed.
 
-The detection chain clips TOUT and the integrator at those levels, and the integrator keeps only
-part of its charge from one CLK-low half to the next, so the second half of a decision weighs
-about twice the first. Far from the lock point this decides where a pass goes, and the model
+The detection chain clips TOUT and the integrator at those levels, and the integrator keeps 0.91
+to 0.93 of its charge from one CLK-low half to the next (the model bench at the three corners in
+the CI run above). Far from the lock point the clips decide where a pass goes, and the model
 follows the transistors' decisions there (doc/runs/acquire.txt).
 
 The bench also runs acquisitions from the code ends: codes 0/0, 63/63, 0/63 and 63/0 at -40, 25
@@ -422,6 +425,10 @@ acquisitions and the larger logic bench, the clean-clone run of a0272bc took 22 
 58 s and 167.9 CPU minutes (165.8 user, 2.1 system). Its simulations took the same numbers of
 time points as those of a0272bc, and the two logic bench faults, which run only Icarus, took 22
 and 27 s of wall time against 12 and 13 s, so the machine ran slower through that run.
+The rows from mixed starts add six runs of the system bench, about 31 CPU minutes by
+doc/runs/ci_time.txt. The clean-clone run of c596590, which has them, took 20 min 30 s and 138.8
+CPU minutes (137.3 user, 1.5 system). duiker_beam took 1184 s of wall time in it (its faults 122
+s), the crossed configuration 739 s, mod_stage 129 s and bias_stage 48 s.
 doc/runs/ci_time.txt, from `make ci-time` on 33644a9, holds the CPU of every bench over its
 corners and samples (138.3 CPU minutes in all, each bench timed alone) and the wall time of each
 configuration and stage of the run of a0272bc. A new bench or drawn block is planned against it

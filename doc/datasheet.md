@@ -13,10 +13,10 @@ polarity by the transmitted data in the extinction-ratio phase.
 - Burst-on within 1.54 ns and burst-off within 1.14 ns at every corner, at data rates from 20 to
   200 MHz
 - Output current held to within 1.1% down to 0.8 V at the pin
-- 4 mW of mean light at 10 dB of extinction ratio, held within 0.05 dB and 0.71 dB from -40 to
+- 4 mW of mean light at 10 dB of extinction ratio, held within 0.04 dB and 0.37 dB from -40 to
   85 C with 10% of slope aging (model)
-- Standby with SLEEP at most 7.1 uA from the core, output and laser supplies with CLK and the
-  data stopped, with the codes kept and a wake of at most 1.72 us
+- Standby with SLEEP at most 7.3 uA from the core, output and laser supplies with CLK and the
+  data stopped, with the codes kept and a wake of at most 1.76 us
 - 1.8 V core, 3.0 to 3.6 V output cascodes, -40 to 85 C
 
 ## Block diagram
@@ -95,67 +95,71 @@ Minimum and maximum are taken over three corners, and typical is tt:
 The source column says where each figure comes from. Ext is the whole circuit with the two
 output stages simulated from their extracted layouts and the other blocks from their schematics,
 Sch is the schematic alone, and Model is the real-number model with block parameters of the same
-corner. Every figure comes from `bash .ci/run` on a clean clone of commit 6041961 unless its row
+corner. Every figure comes from `bash .ci/run` on a clean clone of commit c596590 unless its row
 names another run.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | **Output** | | | | | | |
 | Bias DAC full scale | code 63, OUT at 1.5 V | 3.09 | 3.16 | 3.20 | mA | Ext, dac bench |
-| Modulation DAC full scale | code 63, data high, OUT at 1.5 V | 12.35 | 12.62 | 12.78 | mA | Ext, dac bench |
-| Bias DAC step | end points, into the laser | 48.99 | 50.20 | 50.91 | uA | Model records |
-| Modulation DAC step | end points, into the laser | 195.2 | 199.8 | 202.7 | uA | Model records |
+| Modulation DAC full scale | code 63, data high, OUT at 1.5 V | 12.35 | 12.62 | 12.77 | mA | Ext, dac bench |
+| Bias DAC step | end points, into the laser | 49.00 | 50.20 | 50.91 | uA | Model records |
+| Modulation DAC step | end points, into the laser | 195.2 | 199.8 | 202.6 | uA | Model records |
 | Integral nonlinearity, bias / modulation | end points, largest magnitude | | 0.16 / 0.15 | 0.29 / 0.26 | LSB | Model records |
 | Differential nonlinearity, bias / modulation | largest magnitude | | 0.12 / 0.12 | 0.18 / 0.17 | LSB | Model records |
-| Carry step, code 31 to 32, bias / modulation | 30 mismatch samples, tt | 0.62 / 0.62 | | 1.33 / 1.39 | LSB | Ext, dac bench |
+| Carry step, code 31 to 32, bias / modulation | 30 mismatch samples, tt | 0.75 / 0.77 | | 1.30 / 1.35 | LSB | Ext, dac bench |
 | Output current at 0.8 V | both codes at 63, against OUT at 1.5 V | 98.93 | 99.07 | 99.38 | % | Ext, dac bench |
-| Modulation current | code 40, 100 MHz | 7.77 | 7.91 | 7.98 | mA | Ext, burst bench |
+| Modulation current | code 40, 100 MHz | 7.78 | 7.91 | 7.98 | mA | Ext, burst bench |
 | **Switching** | 100 MHz, modulation code 40, bias at the lock point | | | | | |
-| Burst-on | BEN edge to within 10% of the high level, first high half-period | 1.29 | 1.40 | 1.54 | ns | Ext, burst bench |
+| Burst-on | BEN edge to within 10% of the high level, first high half-period | 1.30 | 1.41 | 1.54 | ns | Ext, burst bench |
 | Burst-off | BEN falling to below 20 uA | 0.87 | 0.94 | 1.14 | ns | Ext, burst bench |
 | Rise time | 20 to 80% | 0.12 | 0.14 | 0.15 | ns | Ext, burst bench |
 | Fall time | 80 to 20% | 0.20 | 0.21 | 0.22 | ns | Ext, burst bench |
-| High pulse width | 5 ns nominal | 4.92 | 4.95 | 4.97 | ns | Ext, burst bench |
-| Largest reversal on an edge | settled cycles | | 0.013 | 0.013 | mA | Ext, burst bench |
+| High pulse width | 5 ns nominal | 4.93 | 4.95 | 4.97 | ns | Ext, burst bench |
+| Largest reversal on an edge | settled cycles | | 0.011 | 0.011 | mA | Ext, burst bench |
 | **Data rates** | 400 mV peak-to-peak differential on the pins at tt; 1.2 V common mode at 20 MHz, 0.8 V at 200 MHz | | | | | |
-| Burst-on | 20 / 200 MHz | 1.31 / 1.27 | 1.44 / 1.40 | 1.60 / 1.53 | ns | Ext, burst bench |
+| Burst-on | 20 / 200 MHz | 1.31 / 1.27 | 1.43 / 1.40 | 1.60 / 1.53 | ns | Ext, burst bench |
 | Rise time | 20 / 200 MHz | 0.13 / 0.12 | 0.15 / 0.14 | 0.16 / 0.15 | ns | Ext, burst bench |
 | Fall time | 20 / 200 MHz | 0.21 / 0.20 | 0.21 / 0.20 | 0.22 / 0.21 | ns | Ext, burst bench |
-| High pulse width less the half period | 20 / 200 MHz | -0.065 / -0.069 | -0.053 / -0.040 | -0.042 / -0.021 | ns | Ext, burst bench |
+| High pulse width less the half period | 20 / 200 MHz | -0.066 / -0.069 | -0.054 / -0.040 | -0.042 / -0.021 | ns | Ext, burst bench |
 | Data-to-light delay | 100 MHz, mean of both edges, see the table below | 0.69 | 0.75 | 0.87 | ns | Ext, make delay |
 | **Supply** | | | | | | |
-| Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.61 | 1.75 | 1.84 | mA | Ext, burst bench |
+| Supply current, VDD and VDDIO | 100 MHz, 8 mA modulation, laser and dump excluded | 1.58 | 1.71 | 1.80 | mA | Ext, burst bench |
 | Dump current while BEN is low | bias at the lock point, modulation code 40 | 9.35 | 9.90 | 10.60 | mA | Ext, burst bench |
-| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, CLK and data stopped, host's 10 uA into IREF excluded | 0.048 | 0.073 | 7.10 | uA | Ext, standby bench |
-| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.65 | uA | flow |
+| Standby current, VDD, VDDIO and laser supply | SLEEP high, BEN high, CLK and data stopped, host's 10 uA into IREF excluded | 0.070 | 0.094 | 7.27 | uA | Ext, standby bench |
+| Sequencer leakage | ff, 100 C, 1.95 V Liberty | | | 4.68 | uA | flow |
 | **Wake** | SLEEP falling, BEN held high, CLK at 25 MHz | | | | | |
-| Wake time | every bias current within 2% of its final value | 1.28 | 1.48 | 1.71 | us | Ext, wake bench |
+| Wake time | every bias current within 2% of its final value | 1.25 | 1.48 | 1.75 | us | Ext, wake bench |
 | READY | after SLEEP falls, on the 80th rising CLK edge at 25 MHz | 3.16 | | 3.24 | us | Logic bench |
 | Laser current before READY | | | 0 | 0 | mA | Ext, wake bench |
 | Largest laser current during the wake | against the settled high level | 100.4 | 100.5 | 101.8 | % | Ext, wake bench |
 | Burst-on from READY | first high half-period | 1.05 | 1.21 | 1.42 | ns | Ext, wake bench |
 | **Calibration** | | | | | | |
-| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.52 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
+| Mean monitor current error after a window | from codes 8 LSB high and low, 64 comparator periods | -0.55 | 0.20 / 0.21 | 0.21 | % | Ext, system bench |
 | LOCKED after a window | as above | high | high | high | | Ext, system bench |
-| Extinction ratio less 10 dB after a window | as above | -0.52 | -0.02 / -0.52 | 0.30 | dB | Ext, system bench |
+| Extinction ratio less 10 dB after a window | as above | -0.16 | -0.02 / -0.02 | 0.04 | dB | Ext, system bench |
+| Mean monitor current error after a window | from bias 8 LSB high with modulation 8 LSB low, and the reverse, 64 comparator periods | -0.56 | 0.20 / 0.20 | 0.20 | % | Ext, system bench |
+| LOCKED after a window | as above | high | high | high | | Ext, system bench |
+| Extinction ratio less 10 dB after a window | as above | -0.16 | -0.02 / -0.02 | 0.04 | dB | Ext, system bench |
 | Burst power after a window, against 4 mW | from codes 8 LSB high | -1.13 | -0.49 | -0.49 | % | Ext, system bench |
-| Extinction ratio of the 100 MHz burst less 10 dB | after a window from codes 8 LSB high and low | -0.70 | -0.22 / -0.70 | 0.09 | dB | Ext, system bench |
-| Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.84 | | 1.77 | % | Ext, offset bench |
-| Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.22 | | 0.15 | dB | Ext, offset bench |
-| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.042 | 0.052 | dB | Model |
-| Extinction ratio over temperature | as above, largest deviation from 10 dB | | 0.60 | 0.71 | dB | Model |
-| Model against transistors | mean monitor current at the model's locked codes | -0.10 | 0.16 | 0.31 | % | Model and Ext |
+| Extinction ratio of the 100 MHz burst less 10 dB | after a window from codes 8 LSB high and low | -0.35 | -0.22 / -0.22 | -0.13 | dB | Ext, system bench |
+| Static error of the mean monitor current | 3 sigma of 30 mismatch samples, tt | -1.53 | | 1.27 | % | Ext, offset bench |
+| Extinction-ratio error from offsets | 3 sigma of 30 mismatch samples, tt | -0.19 | | 0.10 | dB | Ext, offset bench |
+| Average power over temperature | -40 to 85 C, slope aged by 0 and 10%, largest deviation from 4 mW | | 0.024 | 0.035 | dB | Model |
+| Extinction ratio over temperature | as above, largest deviation from 10 dB | | 0.35 | 0.37 | dB | Model |
+| Model against transistors | mean monitor current at the model's locked codes | -0.09 | 0.16 | 0.32 | % | Model and Ext |
 | Cold start, CAL rising to LOCKED | from codes 0/0, 63/63, 0/63 and 63/0, -40 to 85 C, aged by 0 and 10% | | 122.3 | 122.3 | comparator periods | Model |
-| Mean monitor current error after a cold start | as above, largest magnitude | -1.00 | 0.80 | 1.01 | % | Model |
-| Extinction ratio less 10 dB after a cold start | as above, largest magnitude | -0.30 | -0.27 | 0.41 | dB | Model |
+| Mean monitor current error after a cold start | as above, largest magnitude | -0.68 | 0.42 | 0.53 | % | Model |
+| Extinction ratio less 10 dB after a cold start | as above, largest magnitude | -0.34 | -0.27 | -0.23 | dB | Model |
 | **Monitor TIA** | | | | | | |
-| Loop phase margin | 2 pF photodiode | 71.6 | 78.3 | 85.3 | deg | Sch, tia bench |
-| Closed-loop bandwidth | 2 pF photodiode | 49.4 | 53.4 | 53.4 | MHz | Sch, tia bench |
+| Loop phase margin | 2 pF photodiode | 69.1 | 75.5 | 82.7 | deg | Sch, tia bench |
+| Closed-loop bandwidth | 2 pF photodiode | 52.1 | 58.2 | 58.2 | MHz | Sch, tia bench |
 | Bias start-up | supplies ramped in 1 us, with the host's 10 uA flowing into IREF from the start, from 90% of the supplies to every bias current within 2% | 0.67 | 0.90 | 1.21 | us | Ext, startup bench |
 
-The typical lock figures give both starts (8 LSB high / 8 LSB low). Min and max of a row are the
+The typical lock figures give both starts (8 LSB high / 8 LSB low, or the bias high with the
+modulation low / the reverse). Min and max of a row are the
 extremes over the corners, so a typical value can equal one of them. The rows marked Model records
-come from `make model-records` at commit 1abb72d (doc/runs/model_records.txt). They are the
+come from `make model-records` at commit b41e6a5 (doc/runs/model_records.txt). They are the
 model's DAC tables, which the model bench simulates through the output stages into the laser at
 each corner.
 
@@ -253,15 +257,15 @@ Raise SLEEP whenever the laser stays dark for longer than a few microseconds, fo
 between frames. Every bias branch turns off, the output-stage mirror gates and VCASN are pulled
 to VSS, and BIAS_CODE, MOD_CODE, LOCKED and AT_LIMIT are kept, so the next frame needs no new
 calibration. With CLK and the data stopped, the standby current of the analog blocks from VDD,
-VDDIO and the laser supply is at most 7.1 uA at the three corners (ff_hot), and the sequencer's
-leakage adds at most 4.6 uA (ff, 100 C and 1.95 V), 11.7 uA in all. The host's 10 uA into IREF
+VDDIO and the laser supply is at most 7.3 uA at the three corners (ff_hot), and the sequencer's
+leakage adds at most 4.7 uA (ff, 100 C and 1.95 V), 12.0 uA in all. The host's 10 uA into IREF
 flows on in standby, so that nothing on the IREF line recharges at wake.
 
 Stop CLK and the data while SLEEP is high. With them running, the standby current fails the 20 uA
 row at ff_hot.
 
 To wake the driver, lower SLEEP with CLK running. The biases are within 2% of their final values
-after at most 1.72 us, and READY rises on the 80th rising CLK edge after SLEEP falls (3.2 us
+after at most 1.76 us, and READY rises on the 80th rising CLK edge after SLEEP falls (3.2 us
 at 25 MHz). BEN may stay high through the wake: burst_ctl takes it only while READY is high, so
 the laser stays dark and the first burst starts at READY, within 1.42 ns. A CAL held high
 through standby starts no window. Take it low and raise it again after READY to calibrate.
@@ -269,14 +273,14 @@ through standby starts no window. Take it low and raise it again after READY to 
 ### Cold start and recalibration
 From codes up to 8 LSB from the lock point a window locks in its first pass, in the lock rows on
 transistors (both codes 8 LSB high or low, and each 8 LSB off the other way) at every corner, and
-in every such case of the logic bench. The model swept the laser from -40 to 85 C
-in 5 C steps with one window per step, new and aged by 10%, and stayed within 0.052 dB of power
-and 0.71 dB of extinction ratio.
+in every such case of the logic bench. The model swept the laser from -40 to 85 C in 5 C steps
+with one window per step, new and aged by 10%, and stayed within 0.035 dB of power and 0.37 dB of
+extinction ratio.
 
 From any other codes, hold CAL high until LOCKED rises. From both codes at 0 or 63, and from each
 code at one end, at -40, 25 and 85 C, new and aged by 10%, the model locked by its second pass, at
 most 122.3 comparator periods (4.9 us) after CAL rose, at every corner, with end states within
-1.01% of mean monitor current and 0.41 dB of extinction ratio. A first pass and two repeat passes
+0.68% of mean monitor current and 0.34 dB of extinction ratio. A first pass and two repeat passes
 take 188 periods (7.5 us). On transistors at tt, a cold start from codes 0/0 and from 63/63
 locked in its second pass, 122.25 periods after CAL rose (doc/runs/acquire.txt). Loading
 BIAS_INIT and MOD_INIT near the expected lock point (codes 38 and 41 at 25 C and tt) lets the
@@ -296,7 +300,7 @@ routed by the stock OpenROAD flow for sky130hd (flow/).
 |---|---|---|---|
 | mod_stage | 559.1 x 133.0 | 74,383 | mostly the 100 pF on VCASN in two MIM banks |
 | bias_stage | 34.2 x 57.0 | 1,949 | |
-| sequencer | 126.0 x 125.1 | 15,765 | 866 cells after synthesis, 6,613 um2 of cells and taps at 50% of the core after floorplan, no routing or antenna violation, worst setup slack 1.28 ns (ss, 1.60 V, -40 C) and hold slack 0.13 ns (ff, 1.95 V, -40 C) with a 5% derate |
+| sequencer | 126.0 x 125.1 | 15,765 | 873 cells after synthesis, 6,624 um2 of cells and taps at 50% of the core after floorplan, no routing or antenna violation, worst setup slack 1.45 ns (ss, 1.60 V, -40 C) and hold slack 0.10 ns (ff, 1.95 V, -40 C) with a 5% derate |
 
 The output stages' pictures are made from `make layout` by `make layout-png`, and the
 sequencer's from the GDS of the flow run in the CI run above.

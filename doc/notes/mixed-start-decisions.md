@@ -77,3 +77,18 @@ only where the mean monitor error is below about 0.8 uA, less than one bias LSB.
 The gain over a data period fell from about 20 to about 8, below the 20 that the plan gave the
 integrator so that the comparator's offset stays small. The offset bench measures that term with
 the others in every sample.
+
+## Results
+In the clean-clone CI run of c596590 every start locked by period 64 at tt, ss_cold and ff_hot.
+From the mixed starts the mean monitor current ended within -0.56 to 0.20% and the extinction
+ratio within -0.16 to 0.04 dB of 10 dB, with LOCKED high. At each corner the mixed starts and the
+starts with both codes 8 LSB off ended on the same codes. The static error (3 sigma of 30
+samples) came out at -1.53 to 1.27% against -1.84 to 1.77% in the run of 6041961, the
+extinction-ratio error from offsets at -0.19 to 0.10 dB against -0.22 to 0.15 dB, and the
+model's extinction-ratio deviation over temperature at 0.35 to 0.37 dB against 0.60 to 0.71 dB,
+because the nearer-code choices now weigh their two periods almost equally.
+
+`make crossed` on b41e6a5 locked all four starts at ss_hot (-0.05 to -0.02%, -0.06 dB).
+`make acquire` on b41e6a5 locked from 0/0 and 63/63 at tt in the second pass, and the model
+committed the transistors' codes in both passes of both starts (doc/runs/acquire.txt).
+

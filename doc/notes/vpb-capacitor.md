@@ -28,5 +28,5 @@ The spread itself was too wide in simulation. dac6 wrote each source of more tha
 16-finger instance with m copies. The PDK scales its mismatch by the width of one instance and
 the m copies share one draw, so the modulation DAC's largest source had the spread of a quarter of
 its area and the next one of half. Each source is now one instance with all its fingers, as it is
-drawn. The same draws then gave 0.75 to 1.30 LSB (bias) and 0.77 to 1.35 LSB (modulation), and
-the full-scale currents moved by less than 0.05%.
+drawn. The same draws then gave 0.75 to 1.30 LSB (bias) and 0.77 to 1.35 LSB (modulation) in the
+CI run of c596590, and the full-scale currents moved by less than 0.05%.
