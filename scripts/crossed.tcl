@@ -46,7 +46,9 @@ if {$revision eq ""} {
 }
 
 # The system bench is not in the crossed configuration, because it takes minutes a run, so it
-# gets its lock rows in a copy of that configuration under build.
+# gets its lock rows in a copy of that configuration under build. Each run names its code offset
+# and mod_direction, which take the place of the rows' own conditions, so the same three rows
+# judge the mixed starts.
 set channel [open [file join $tree signoff duiker_beam_crossed.toml] r]
 set config [read $channel]
 close $channel
@@ -78,28 +80,6 @@ name = "lock_flag"
 figure = "system.locked"
 min = 1
 at = {code_offset = [-8, 8]}
-
-[[spec]]
-name = "lock_mean_mixed"
-figure = "system.mon_error_pct"
-min = -5
-max = 5
-at = {code_offset = [-8, 8], mod_direction = -1}
-unit = "%"
-
-[[spec]]
-name = "lock_er_mixed"
-figure = "system.er_error_db"
-min = -1
-max = 1
-at = {code_offset = [-8, 8], mod_direction = -1}
-unit = "dB"
-
-[[spec]]
-name = "lock_flag_mixed"
-figure = "system.locked"
-min = 1
-at = {code_offset = [-8, 8], mod_direction = -1}
 }
 file mkdir [file join $tree build crossed]
 set system_config [file join build crossed system.toml]
